@@ -2,7 +2,7 @@ cell_mc: bitcell read butterfly, write trip and p-well bias
 
 * SUPPLY AND WELL BIAS
 vsupply vdd 0 {vdd}
-vwell well_drive 0 0.3
+vwell well_drive 0 0.15
 rwell well_drive vpw 10k
 
 * BITLINES AND WORDLINE

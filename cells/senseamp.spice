@@ -1,4 +1,4 @@
-* Junction geometry: as = ad = 0.29*W, ps = pd = 2*(W + 0.29); shared stack nodes 0.15*W
+* Junction geometry: as = ad = 0.29*W, ps = pd = 2*(W + 0.29); stack nodes 0.15*W and W + 0.3
 .subckt senseamp BL BLB SAE REN Q VDD VSS
 
 * ENABLE LOGIC
@@ -43,7 +43,7 @@ XMNT tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 as=1.16 ad=1.16 p
 
 * OUTPUT LATCH
 * Q = NAND(snb, qb), qb = NAND(sn, Q): set when snb falls, held while both sense nodes rest high.
-* Both gates take the sense node on the outer NMOS, so the two sense nodes see equal loads.
+* Both gates take their sense node on the upper NMOS, so the two sense nodes see equal loads.
 XMPQA Q snb VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMPQB Q qb VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMNQA Q snb q_s VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.15 ad=0.29 ps=1.3 pd=2.58
