@@ -32,7 +32,8 @@ ctrl: build/rtl/sram_ctrl.spice
 # LEVELS
 levels:
 	python3 scripts/gen_levels.py
-	git diff --exit-code netlist/column.spice netlist/array.spice
+	python3 scripts/gen_benches.py
+	git diff --exit-code netlist/column.spice netlist/array.spice benches/macro.sp
 
 # TESTS
 test:

@@ -29,10 +29,7 @@ Xsource17 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; dummy 
 Xhigh VPW VDD sky130_fd_pr__diode_pw2nd_05v5 area=118.1 perim=1152
 
 * WELL DIODES
-* P-well 41 x 30 um over 16 columns of 2.5 um and 18 rows of 1.6 um with edge margin.
-* Deep n-well 3 um wider on each side, 47 x 36 um.
-Xwell VPW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1230 perim=142
-Xdeep VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1692 perim=166
+Xwells VPW VDD VSS pwell_wells
 
 * VERTICAL NPN
 * Left out on purpose. The kit's sky130_fd_pr__npn_05v5_W1p00L1p00 is a 1 um2 emitter in
@@ -43,7 +40,9 @@ Xdeep VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1692 perim=166
 * 7% of 1% of the 200 uW read budget (1.1 uA at 1.8 V).
 .ends pwell_load
 
-* Well diodes alone, for the macro, whose array carries its own cell junctions
+* Well diodes alone, for the macro, whose array carries its own cell junctions.
+* P-well 41 x 30 um over 16 columns of 2.5 um and 18 rows of 1.6 um with edge margin.
+* Deep n-well 3 um wider on each side, 47 x 36 um.
 .subckt pwell_wells VPW VDD VSS
 Xwell VPW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1230 perim=142
 Xdeep VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1692 perim=166

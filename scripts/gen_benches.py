@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the whole-macro decks (macro, power) from their cycle lists."""
+"""Write the whole-macro deck from its cycle list."""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -152,7 +152,6 @@ def macro_deck():
 
     # rows addressed in each cycle, for the unselected-wordline peak
     lines.append("* SELECTED-ROW MASKS")
-    time = RESET_TIME
     for row in range(16):
         mask = Wave(0)
         time = RESET_TIME
