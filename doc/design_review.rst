@@ -76,7 +76,7 @@ run that must cover it. No run named below has been made to the end yet, so no r
      - offset budget counts one pair
      - medium
      - NMOS pair 4.0/0.25, PMOS pair 2.0/0.25, matched isolation
-     - sa_offset at every corner; not yet built
+     - sa_offset at every corner; not yet run
    * - B4
      - wordline enabled before the address settles
      - high

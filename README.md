@@ -21,8 +21,9 @@ when the NMOS are slow.
 
 ## Status
 
-This is a first cut in progress. The control logic, decoder, precharge, write driver, bitcell and
-sense amplifier exist as transistors; the well-bias generator and most benches do not yet. No row of
+This is a first cut in progress. Every block exists as transistors, and the macro, cell_mc,
+sa_offset and wellbias benches exist, but none has yet given a checked figure. The access, power
+and standby benches do not exist yet. No row of
 the specification has been met, and every row stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Corner | Source | Run |
@@ -32,10 +33,10 @@ the specification has been met, and every row stands in signoff/pending with its
 | read_access | 8 ns | no bench yet | all, 1.4 V | extracted column | signoff run |
 | read_snm (mean - 4 sigma) | 40 mV | not yet run over corners | all, 1.4 V | schematic | signoff run |
 | write_margin (mean - 4 sigma) | 100 mV | not yet run over corners | all, 1.4 V | schematic | signoff run |
-| sa_offset | 45 mV at 3 sigma | no bench yet | all, 1.4 V | extracted | signoff run |
-| well_fbb | 400 mV | no bench yet | all | schematic | signoff run |
-| bias_startup | 5 us | no bench yet | all | schematic | signoff run |
-| bias_overshoot | 30 mV | no bench yet | all | schematic | signoff run |
+| sa_offset | 45 mV at 3 sigma | not yet run | all, 1.4 V | extracted | signoff run |
+| well_fbb | 400 mV | not yet run | all | schematic | signoff run |
+| bias_startup | 5 us | not yet run | all | schematic | signoff run |
+| bias_overshoot | 30 mV | not yet run | all | schematic | signoff run |
 | read_power | 200 uW | no bench yet | tt | extracted column | signoff run |
 | model_agreement | 15 mV | no model yet | all | model | signoff run |
 | standby_current (stretch) | 1 uA | no bench yet | ff, 1.4 V, 70 C | schematic | signoff run |
