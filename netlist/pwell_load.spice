@@ -5,30 +5,34 @@
 * Per cell: two pull-down sources (1.0 x 0.29 um each) and the low storage node, whose
 * n+ (pull-down drain 1.0 x 0.29 plus pass-gate inner 0.42 x 0.29) the on pull-down holds
 * at VSS. 288 cells x 0.99 um2 = 285 um2, perimeter 288 x 9.16 um = 2638 um, in 18 rows.
-Xsource0 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource1 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource2 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource3 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource4 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource5 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource6 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource7 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource8 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource9 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource10 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource11 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource12 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource13 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource14 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource15 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; row of 16 cells
-Xsource16 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; dummy row
-Xsource17 VPW VSS sky130_fd_pr__diode_pw2nd_05v5 area=15.84 perim=146.6 ; dummy row
+* Each row is the source and drain junction of an off NMOS with the row's area split
+* between them. The kit's diode_pw2nd_05v5 is not used here: its series resistance of
+* about 1 nOhm leaves a current error near 0.5 uA a diode at this node, which is more
+* than the well draws and made the transient chatter.
+Xsource0 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource1 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource2 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource3 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource4 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource5 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource6 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource7 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource8 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource9 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource10 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource11 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource12 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource13 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource14 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource15 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; row of 16 cells
+Xsource16 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; dummy row
+Xsource17 VSS VSS VSS VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=7.92 ad=7.92 ps=73.3 pd=73.3 ; dummy row
 
 * CELL N+ AT VDD
 * High storage node of each cell, reverse biased: 288 x 0.41 um2, perimeter 288 x 4.0 um.
-Xhigh VPW VDD sky130_fd_pr__diode_pw2nd_05v5 area=118.1 perim=1152
+Xhigh VDD VSS VDD VPW sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=59.05 ad=59.05 ps=576 pd=576
 
-* WELL DIODES
+* WELL JUNCTION
 Xwells VPW VDD VSS pwell_wells
 
 * VERTICAL NPN
@@ -40,10 +44,13 @@ Xwells VPW VDD VSS pwell_wells
 * 7% of 1% of the 200 uW read budget (1.1 uA at 1.8 V).
 .ends pwell_load
 
-* Well diodes alone, for the macro, whose array carries its own cell junctions.
+* Well junctions alone, for the macro, whose array carries its own cell junctions.
 * P-well 41 x 30 um over 16 columns of 2.5 um and 18 rows of 1.6 um with edge margin.
-* Deep n-well 3 um wider on each side, 47 x 36 um.
+* The p-well to deep n-well junction is a capacitor at its bias near 1.5 V reverse:
+* 1230 um2 at 0.38 fF/um2 and 142 um at 0.37 fF/um, times 0.65, about 0.34 pF. The kit's
+* parasitic__diode_pw2dn is not used: in ngspice it put a current near 0.1 mA/V into this
+* node, which the generator cannot hold against. Its reverse leakage, a few pA, is left out,
+* as is the deep n-well to substrate junction, which only loads VDD.
 .subckt pwell_wells VPW VDD VSS
-Xwell VPW VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=1230 perim=142
-Xdeep VSS VDD sky130_fd_pr__model__parasitic__diode_ps2dn area=1692 perim=166
+Cwell VPW VDD 0.34p
 .ends pwell_wells
