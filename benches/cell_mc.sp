@@ -1,9 +1,14 @@
 cell_mc: bitcell read butterfly, write trip and p-well bias
 
+.include $ROOT/netlist/pwell_load.spice
+
 * SUPPLY AND WELL BIAS
+* The cell's p-well is held by the generator with the whole array's well load on it.
 vsupply vdd 0 {vdd}
-vwell well_drive 0 0.15
-rwell well_drive vpw 10k
+vgenerator vdd_generator 0 {vdd}
+venable enable 0 {vdd}
+xgenerator enable vpw vdd_generator 0 wellbias
+xwell vpw vdd 0 pwell_load
 
 * BITLINES AND WORDLINE
 * Both bitlines start low and rise, then BL ramps down, returns, and BLB ramps down.
