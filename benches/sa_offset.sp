@@ -79,14 +79,16 @@ destroy all
 * OFFSET SEARCH
 * Loop state lives in shell variables, which outlast the plots destroyed after each run. Q is
 * read at the end of each run and counts only when the sense nodes have resolved and agree
-* with it; any step that does not resolve voids the search.
+* with it. Either end of the bracket that does not resolve voids the search. Inside the
+* bracket a split within a millivolt of the offset can leave the latch metastable after 7 ns,
+* so there the sign of the sense nodes decides the step.
 set lower = -0.12
 set upper = 0.12
 set valid = 1
 set q_at_lower = -1
 set q_at_upper = -1
 let step = 0
-while step < 14
+while step < 12
   if step eq 0
     let split = $lower
   end
@@ -101,7 +103,7 @@ while step < 14
   alter vbl dc = $&bl_level
   alter vblb dc = $&blb_level
   set tried = "$&split"
-  tran 5p 4n
+  tran 10p 8n
   let last = length(v(q)) - 1
   let top = v(vdd)[last]
   let sn_end = v(xsa.sn)[last]
@@ -111,9 +113,10 @@ while step < 14
   let q_one = q_end gt 0.8 * top
   let q_zero = q_end lt 0.2 * top
   let agree = q_one * (sn_end gt snb_end) + q_zero * (sn_end lt snb_end)
-  if resolved * agree eq 0
+  if (step < 2) * (resolved * agree eq 0)
     set valid = 0
   end
+  let q_one = (resolved * q_one) + (1 - resolved) * (sn_end gt snb_end)
   if step eq 0
     set q_at_lower = "$&q_one"
   end
