@@ -33,13 +33,13 @@ XMPKL sn keep_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps
 XMPKR snb keep_n VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * LATCH
-* NMOS pair 1.0 um2 for about 6 mV of sigma; PMOS pair 0.5 um2 adds about 5 mV
-XMNL sn snb tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMNR snb sn tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
-XMPL sn snb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMPR snb sn VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
-* tail, twice the pair's drive so the common source falls fast
-XMNT tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* NMOS pair 2.0 um2 and PMOS pair 1.0 um2 for about 8 mV of sigma with the isolation and latch loads
+XMNL sn snb tail VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.25 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMNR snb sn tail VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.25 as=2.32 ad=2.32 ps=16.58 pd=16.58
+XMPL sn snb VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPR snb sn VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+* tail as wide as one pair device, so the common source falls fast
+XMNT tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58
 
 * OUTPUT LATCH
 * Q = NAND(snb, qb), qb = NAND(sn, Q): set when snb falls, held while both sense nodes rest high.
