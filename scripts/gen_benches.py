@@ -5,17 +5,23 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+ROWS = 16
+COLUMNS = 16
 PERIOD = 50e-9      # 20 MHz
 EDGE = 200e-12
 SOURCE_OHMS = 1000
+CLOCK_HIGH = 7e-9
 T_WL = 3.0e-9       # CLK to WLEN, above the 2.8 ns decoder budget at 1.4 V
 T_SAE = 5.5e-9
-READ_WLEN = 6.0e-9
-WRITE_WLEN = 7.0e-9
+READ_WLEN_END = 6.0e-9
+WRITE_WLEN_END = 7.0e-9
 LEAST_WLEN = 2.0e-9
-SAE_WIDTH = 3.0e-9
-RESET_TIME = 40e-9
-WORDS = [(0xA5A5 ^ (0x1357 * i)) & 0xFFFF for i in range(16)]
+RESET_TIME = 50e-9
+BIAS_OFF_TIME = 0.5e-6
+BIAS_ON_TIME = 1.0e-6
+MAX_STEP = 10e-9
+WORDS = [(0xA5A5 ^ (0x1357 * i)) & 0xFFFF for i in range(ROWS)]
+EDGE_COLUMNS = (0, COLUMNS - 1)     # wire ends that bound every column's timing
 
 
 @dataclass
@@ -25,31 +31,35 @@ class Cycle:
     address: int
     data: int
     wlen_width: float = 0.0
-    bias_en: int = 1
-    idle: float = 0.0       # clock stopped before this cycle, in seconds
+    bias_step: bool = False     # clock stopped before this cycle, bias off and then on
 
     def wlen_end(self):
         if self.wlen_width:
-            return self.wlen_width
-        return WRITE_WLEN if self.we else READ_WLEN
+            return T_WL + self.wlen_width
+        return WRITE_WLEN_END if self.we else READ_WLEN_END
 
 
 def macro_cycles():
-    cycles = [Cycle(1, 1, a, WORDS[a]) for a in range(16)]
-    cycles += [Cycle(1, 0, a, 0) for a in range(16)]
+    cycles = [Cycle(1, 1, a, WORDS[a]) for a in range(ROWS)]
+    cycles += [Cycle(1, 0, a, 0) for a in range(ROWS)]
+
     # deselected cycles with WE at 0 and 1 and A and D toggling
-    cycles += [Cycle(0, 0, 3, 0xFFFF), Cycle(0, 1, 12, 0x0000), Cycle(0, 1, 5, 0xFFFF), Cycle(0, 0, 10, 0x5A5A)]
-    cycles += [Cycle(1, 0, 3, 0), Cycle(1, 0, 12, 0)]
+    cycles += [
+        Cycle(0, 0, 3, 0xFFFF),
+        Cycle(0, 1, 12, 0x0000),
+        Cycle(0, 1, 5, 0xFFFF),
+        Cycle(0, 0, 10, 0x5A5A),
+    ]
+
     # write, complement, read with the least WLEN width
     cycles += [
-        Cycle(1, 1, 6, 0x0F0F, T_WL + LEAST_WLEN),
-        Cycle(1, 1, 6, 0xF0F0, T_WL + LEAST_WLEN),
+        Cycle(1, 1, 6, 0x0F0F, LEAST_WLEN),
+        Cycle(1, 1, 6, 0xF0F0, LEAST_WLEN),
         Cycle(1, 0, 6, 0),
     ]
-    # bias off with the clock stopped, then on again, then read every word
-    cycles.append(Cycle(0, 0, 0, 0, bias_en=0, idle=2e-6))
-    cycles.append(Cycle(0, 0, 0, 0, bias_en=1, idle=5e-6))
-    cycles += [Cycle(1, 0, a, 0) for a in range(16)]
+
+    # every word read again after the bias has been off and on with the clock stopped
+    cycles += [Cycle(1, 0, a, 0, bias_step=a == 0) for a in range(ROWS)]
     return cycles
 
 
@@ -70,46 +80,76 @@ class Wave:
             self.level = level
 
 
+@dataclass
+class Schedule:
+    waves: dict
+    samples: list       # (time, expected Q word)
+    accesses: list      # (clock edge, row) of every selected cycle
+    masks: list         # selected-row wave of each row
+    stop: float
+
+
 def schedule(cycles):
-    """Edges for every input and the expected Q at each sample time."""
+    """Edges for every input, the expected Q at each sample time and the rows selected."""
     names = ["clk", "rst_n", "cs", "we", "wlen", "sae", "bias_en"]
-    names += [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(16)]
+    names += [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(COLUMNS)]
     waves = {name: Wave(0) for name in names}
-    waves["bias_en"] = Wave(cycles[0].bias_en)
+    waves["bias_en"] = Wave(1)
     waves["rst_n"].set(RESET_TIME / 2, 1)
+    masks = [Wave(0) for _ in range(ROWS)]
 
     memory = {}
     q = None
     samples = []
+    accesses = []
     time = RESET_TIME
-    for index, cycle in enumerate(cycles):
-        if cycle.idle:
-            waves["bias_en"].set(time + 1e-9, cycle.bias_en)
-        time += cycle.idle
-        setup = time - 5e-9
-        waves["cs"].set(setup, cycle.cs)
-        waves["we"].set(setup, cycle.we)
+    for cycle in cycles:
+        # Inputs change and SAE falls with the previous falling clock edge, which comes as the
+        # wordline of a write falls. The clock is high for 7 ns only, so that the activity of a
+        # cycle comes in three bursts and the simulation takes far fewer steps.
+        change = time - PERIOD + CLOCK_HIGH
+        waves["cs"].set(change, cycle.cs)
+        waves["we"].set(change, cycle.we)
         for bit in range(4):
-            waves[f"a{bit}"].set(setup, (cycle.address >> bit) & 1)
-        for bit in range(16):
-            waves[f"d{bit}"].set(setup, (cycle.data >> bit) & 1)
+            waves[f"a{bit}"].set(change, (cycle.address >> bit) & 1)
+        for bit in range(COLUMNS):
+            waves[f"d{bit}"].set(change, (cycle.data >> bit) & 1)
+        waves["sae"].set(change, 0)
+
+        if cycle.bias_step:
+            for mask in masks:
+                mask.set(time - 1e-9, 0)
+            waves["bias_en"].set(time, 0)
+            waves["bias_en"].set(time + BIAS_OFF_TIME, 1)
+            time += BIAS_OFF_TIME + BIAS_ON_TIME
+            if q is not None:
+                samples.append((time - 10e-9, q))
+
         waves["clk"].set(time, 1)
-        waves["clk"].set(time + PERIOD / 2, 0)
+        waves["clk"].set(time + CLOCK_HIGH, 0)
         waves["wlen"].set(time + T_WL, 1)
         waves["wlen"].set(time + cycle.wlen_end(), 0)
         waves["sae"].set(time + T_SAE, 1)
-        waves["sae"].set(time + T_SAE + SAE_WIDTH, 0)
+        for row, mask in enumerate(masks):
+            mask.set(time - 1e-9, 1 if cycle.cs and cycle.address == row else 0)
 
+        # Q holds through writes and deselected cycles, so it is also checked while the
+        # wordline or the sense enable of such a cycle is high.
+        if cycle.cs:
+            accesses.append((time, cycle.address))
         if cycle.cs and cycle.we:
             memory[cycle.address] = cycle.data
             if q is not None:
-                samples.append((index, time + T_WL + 1.5e-9, q))
+                samples.append((time + T_WL + 1.5e-9, q))
         elif cycle.cs:
             q = memory[cycle.address]
+        elif q is not None:
+            samples.append((time + T_SAE + 1.0e-9, q))
         if q is not None:
-            samples.append((index, time + PERIOD - 6e-9, q))
+            samples.append((time + PERIOD - 6e-9, q))
         time += PERIOD
-    return waves, samples, time
+    waves["sae"].set(time - PERIOD + CLOCK_HIGH, 0)
+    return Schedule(waves, samples, accesses, masks, time)
 
 
 def stimulus(waves):
@@ -122,10 +162,27 @@ def stimulus(waves):
 
 
 def top_instance():
-    pins = "clk rst_n cs we a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(16))
-    pins += " wlen sae bias_en " + " ".join(f"q{i}" for i in range(16))
+    pins = "clk rst_n cs we a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(COLUMNS))
+    pins += " wlen sae bias_en " + " ".join(f"q{i}" for i in range(COLUMNS))
     lines = [f"Xdut {pins} vdd 0 dorwell_sram", "", "* OUTPUT LOADS"]
-    lines += [f"Xload{i} q{i} 0 0 vdd vdd qload{i} sky130_fd_sc_hd__inv_1" for i in range(16)]
+    lines += [f"Xload{i} q{i} 0 0 vdd vdd qload{i} sky130_fd_sc_hd__inv_1" for i in range(COLUMNS)]
+    return lines
+
+
+def initial_state():
+    """Every cell starts holding the complement of its first write, so that write flips it."""
+    lines = [
+        "* INITIAL STATE",
+        "* Cells, dummies and output latches start from a set state. Left to the operating point",
+        "* they sit at their metastable point, which draws about 1.5 mA. A nodeset on one node of",
+        "* each latch is enough to pick its state, and costs the operating point far less than .ic.",
+    ]
+    for c in range(COLUMNS):
+        column = f"xdut.xarray.xcol{c}"
+        nodes = [f"v({column}.xcell{r}.q)={{vdd*{int(not (WORDS[r] >> c) & 1)}}}" for r in range(ROWS)]
+        nodes += [f"v({column}.{dummy}.q)=0" for dummy in ("xdummy_top", "xdummy_bottom")]
+        nodes.append(f"v(q{c})=0")
+        lines.append(".nodeset " + " ".join(nodes))
     return lines
 
 
@@ -144,54 +201,154 @@ def header(title):
     ]
 
 
+def wordline(row, column):
+    return f"v(xdut.xarray.wl{row}_{column})"
+
+
+def precharge(column):
+    return f"v(xdut.xarray.pch_{column})"
+
+
+def compose(name, values, per_line=16):
+    """A compose command, continued over lines of the deck's control section."""
+    lines = [f"compose {name} values"]
+    for start in range(0, len(values), per_line):
+        lines.append("+ " + " ".join(values[start:start + per_line]))
+    return lines
+
+
+def q_checks(samples):
+    times = [f"{t:.4e}" for t, _ in samples]
+    expected = [str((word >> bit) & 1) for _, word in samples for bit in range(COLUMNS)]
+    outputs = " ".join(f"q{bit}" for bit in range(COLUMNS))
+    lines = ["* Q CHECKS", "* Each level starts from a sentinel, so a measure that did not run is counted."]
+    lines += compose("sample_times", times, 8) + compose("expected", expected, 32)
+    lines += [
+        "let samples = length(sample_times)",
+        "let errors = 0",
+        "let checked = 0",
+        "let n = 0",
+        "while n lt samples",
+        "  let tsample = sample_times[n]",
+        "  let bit = 0",
+        f"  foreach output {outputs}",
+        "    let level = -10",
+        "    meas tran level find v($output) at=$&tsample",
+        "    if level gt -5",
+        "      let checked = checked + 1",
+        "      let errors = errors + ((level gt half) ne expected[16 * n + bit])",
+        "    end",
+        "    let bit = bit + 1",
+        "  end",
+        "  let n = n + 1",
+        "end",
+    ]
+    return lines
+
+
+def overlap_checks(accesses):
+    """Wordline against precharge at both ends of the wires, for every selected cycle."""
+    lines = [
+        "* WORDLINE AND PRECHARGE OVERLAP",
+        "* The selected wordline at a column is the sum of every wordline there times its row's",
+        "* mask. At each end, overlap is PCH_N rising after the wordline rises, or PCH_N",
+        "* falling before the wordline falls, both at half supply.",
+    ]
+    for column in EDGE_COLUMNS:
+        terms = " + ".join(f"{wordline(r, column)} * v(sel{r})" for r in range(ROWS))
+        lines.append(f"let selected{column} = {terms}")
+        lines.append(f"let pch{column} = {precharge(column)}")
+    lines += compose("access_times", [f"{t:.4e}" for t, _ in accesses], 8)
+    lines += [
+        "let accesses = length(access_times)",
+        "let overlap = -1",
+        "let timed = 0",
+        "let n = 0",
+        "while n lt accesses",
+        "  let tstart = access_times[n]",
+        f"  let tend = tstart + {PERIOD - 2e-9:.4e}",
+    ]
+    for column in EDGE_COLUMNS:
+        lines += [
+            "  let pch_off = -1",
+            "  let wl_on = -1",
+            "  let wl_off = -1",
+            "  let pch_on = -1",
+            f"  meas tran pch_off when pch{column}=$&half rise=1 from=$&tstart to=$&tend",
+            f"  meas tran wl_on when selected{column}=$&half rise=1 from=$&tstart to=$&tend",
+            f"  meas tran wl_off when selected{column}=$&half fall=1 from=$&tstart to=$&tend",
+            f"  meas tran pch_on when pch{column}=$&half fall=1 from=$&tstart to=$&tend",
+            "  if (pch_off gt 0) and (wl_on gt 0) and (wl_off gt 0) and (pch_on gt 0)",
+            "    let timed = timed + 1",
+            "    if pch_off - wl_on gt overlap",
+            "      let overlap = pch_off - wl_on",
+            "    end",
+            "    if wl_off - pch_on gt overlap",
+            "      let overlap = wl_off - pch_on",
+            "    end",
+            "  end",
+        ]
+    lines += ["  let n = n + 1", "end"]
+    return lines
+
+
+def unselected_checks():
+    lines = ["* UNSELECTED WORDLINES", "let peak = 0"]
+    for row in range(ROWS):
+        for column in EDGE_COLUMNS:
+            lines.append(f"let unselected = {wordline(row, column)} * (1 - v(sel{row}))")
+            lines.append("if vecmax(unselected) gt peak")
+            lines.append("  let peak = vecmax(unselected)")
+            lines.append("end")
+    return lines
+
+
 def macro_deck():
     cycles = macro_cycles()
-    waves, samples, stop = schedule(cycles)
+    plan = schedule(cycles)
     lines = header("dorwell-sram whole macro: write, read, deselect, least WLEN, bias off and on")
-    lines += top_instance() + [""] + stimulus(waves) + [""]
+    lines += top_instance() + [""] + stimulus(plan.waves) + [""]
 
-    # rows addressed in each cycle, for the unselected-wordline peak
     lines.append("* SELECTED-ROW MASKS")
-    for row in range(16):
-        mask = Wave(0)
-        time = RESET_TIME
-        for cycle in cycles:
-            time += cycle.idle
-            mask.set(time - 1e-9, 1 if cycle.cs and cycle.address == row else 0)
-            time += PERIOD
-        lines.append(f"Vsel{row} sel{row} 0 {pwl(mask.points)}")
+    lines += [f"Vsel{row} sel{row} 0 {pwl(mask.points)}" for row, mask in enumerate(plan.masks)]
+    lines += [""] + initial_state()
 
-    saved = " ".join(f"v(q{i})" for i in range(16))
-    saved += " " + " ".join(f"v(xdut.wl{r})" for r in range(16))
-    saved += " " + " ".join(f"v(sel{r})" for r in range(16))
-    saved += " v(vdd) v(xdut.pch_far) v(xdut.vpw)"
+    saved = [f"v(q{i})" for i in range(COLUMNS)]
+    saved += [wordline(r, c) for r in range(ROWS) for c in EDGE_COLUMNS]
+    saved += [precharge(c) for c in EDGE_COLUMNS]
+    saved += [f"v(sel{r})" for r in range(ROWS)]
+    saved += ["v(vdd)", "v(xdut.vpw)"]
+    checks_needed = len(plan.samples) * COLUMNS
+    timings_needed = len(plan.accesses) * len(EDGE_COLUMNS)
     lines += [
         "",
-        f".tran 20p {stop:.4e}",
+        "* The pattern is checked at logic levels, so the simulator's default tolerance serves",
+        "* and takes far fewer steps than the sign-off setting.",
+        ".option reltol=1e-3",
+        f".tran 10p {plan.stop:.4e} 0 {MAX_STEP:.1e}",
         ".control",
-        f"save {saved}",
+        "save " + " ".join(saved),
         "run",
+        "let finished = time[length(time) - 1]",
         "let half = 0.5 * v(vdd)[0]",
-        "let errors = 0",
+        "",
     ]
-    for number, (cycle, when, word) in enumerate(samples):
-        for bit in range(16):
-            expect = (word >> bit) & 1
-            lines.append(f"meas tran s{number}b{bit} find v(q{bit}) at={when:.4e}")
-            compare = "<" if expect else ">"
-            lines.append(f"if s{number}b{bit} {compare} half")
-            lines.append("  let errors = errors + 1")
-            lines.append("end")
-    lines.append("let peak = 0")
-    for row in range(16):
-        lines.append(f"let unselected = v(xdut.wl{row}) * (1 - v(sel{row}))")
-        lines.append("if vecmax(unselected) > peak")
-        lines.append("  let peak = vecmax(unselected)")
-        lines.append("end")
+    lines += q_checks(plan.samples) + [""]
+    lines += overlap_checks(plan.accesses) + [""]
+    lines += unselected_checks() + [""]
     lines += [
-        'echo "bit_errors = $&errors"',
-        "let unselected_wl_mv = peak * 1000",
-        'echo "unselected_wl_mv = $&unselected_wl_mv"',
+        "* FIGURES",
+        "* Printed only when the transient reached its end and every measure ran.",
+        f"if (finished ge {plan.stop * 0.9999:.6e}) and (checked eq {checks_needed}) and (timed eq {timings_needed})",
+        '  echo "bit_errors = $&errors"',
+        "  let wl_pch_overlap_ps = overlap * 1e12",
+        '  echo "wl_pch_overlap_ps = $&wl_pch_overlap_ps"',
+        "  let unselected_wl_mv = peak * 1000",
+        '  echo "unselected_wl_mv = $&unselected_wl_mv"',
+        "else",
+        f'  echo "error: run void, reached $&finished s of {plan.stop:.4e}, '
+        f'$&checked of {checks_needed} Q levels and $&timed of {timings_needed} wordline timings"',
+        "end",
         ".endc",
         ".end",
     ]
