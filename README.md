@@ -97,3 +97,5 @@ that the rows ask for, measured with `time` while other runs shared the machine.
 | logic_bench | once | 1 s |
 | logic_flow | once | 4.3 min |
 
+The whole of `make check` on a clean clone, `signoff run` included, took 24 minutes on 8 cores
+(156 minutes of CPU), and ended SIGNOFF OPEN with the rows in signoff/pending.
