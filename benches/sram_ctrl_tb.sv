@@ -45,6 +45,13 @@ module sram_ctrl_tb;
     end
   endtask
 
+  task automatic clear_model;
+    model_cs = 1'b0;
+    model_we = 1'b0;
+    model_a = '0;
+    model_d = '0;
+  endtask
+
   // One 50 ns cycle: inputs change 5 ns before the edge, WLEN and SAE pulse after it,
   // and the outputs are checked in each phase.
   task automatic cycle(input logic next_cs, input logic next_we, input logic [3:0] next_a,
@@ -94,10 +101,7 @@ module sram_ctrl_tb;
     wlen = 1'b0;
     sae = 1'b0;
     #10 rst_n = 1'b1;
-    model_cs = 1'b0;
-    model_we = 1'b0;
-    model_a = '0;
-    model_d = '0;
+    clear_model();
     #5 check("out of reset");
   endtask
 
@@ -129,10 +133,7 @@ module sram_ctrl_tb;
     model_d = d;
     #3 wlen = 1'b1;
     #1 rst_n = 1'b0;
-    model_cs = 1'b0;
-    model_we = 1'b0;
-    model_a = '0;
-    model_d = '0;
+    clear_model();
     #1 check("reset in cycle");
     wlen = 1'b0;
     clk = 1'b0;
