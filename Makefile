@@ -2,13 +2,15 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/dorwell_sram.toml
+COLUMN_CONFIG := signoff/column.toml
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-BENCHES := macro cell_mc access sa_offset wellbias power standby
+BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl levels test signoff macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings column_rw macro $(BENCHES) clean
 
 all: check
 
@@ -29,6 +31,18 @@ build/rtl/sram_ctrl.spice: build/rtl/sram_ctrl.v scripts/netlist_spice.py
 
 ctrl: build/rtl/sram_ctrl.spice
 
+# LAYOUT
+build/gds/column.gds: layout/column.tcl layout/bitcell.tcl layout/precharge.tcl layout/wdrv.tcl layout/senseamp.tcl | kit
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/gds/column.log 2>&1 || { tail -20 build/gds/column.log; exit 1; }
+	test -f $@
+
+layout: build/gds/column.gds
+
+# The datasheet's picture of the drawn column
+doc/column.png: build/gds/column.gds scripts/column_png.py
+	klayout -zz -r scripts/column_png.py
+
 # LEVELS
 levels:
 	python3 scripts/gen_levels.py
@@ -40,16 +54,28 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # SIGN-OFF
-signoff: ctrl
+# Every open item, the project's own keys included, since signoff prints only keys with a colon.
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+signoff: ctrl layout pending
+	signoff run $(COLUMN_CONFIG)
 	signoff run $(CONFIG)
 
-check: kit ctrl levels test signoff
+check: kit ctrl layout levels test signoff
+
+# CROSSINGS, OUTSIDE CI
+crossings: ctrl layout
+	python3 scripts/crossings.py
 
 # ONE BENCH AT ONE CORNER
-macro: ctrl
+macro: ctrl layout
 	signoff sim $(CONFIG) macro --corner $(CORNER)
 
-$(filter-out macro,$(BENCHES)): ctrl
+column_rw: layout
+	signoff sim $(COLUMN_CONFIG) column_rw --corner $(CORNER)
+
+$(filter-out macro,$(BENCHES)): ctrl layout
 	@echo "$(CORNERS)" | tr ' ' '\n' | grep -qx "$(CORNER)" || { echo "error: unknown corner '$(CORNER)' (corners: $(CORNERS))"; exit 1; }
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 

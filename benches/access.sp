@@ -3,7 +3,6 @@ access: read access time from CLK to latched Q at the earliest correct sense ena
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/pwell_load.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .csparam supply = {vdd}
 
@@ -28,9 +27,11 @@ Xdecoder a_q0 a_q1 a_q2 a_q3 wl_en_b pch_far wld_far wl0 wl1 wl2 wl3 wl4 wl5 wl6
 * cannot change inside one process without a reset, which re-expands the whole netlist, so the
 * complementary pattern sits in the neighbouring column instead.
 Xzero wl0_end wl1_end wl2_end wl3_end wl4_end wl5_end wl6_end wl7_end wl8_end wl9_end wl10_end
-+ wl11_end wl12_end wl13_end wl14_end wl15_15 pch_far d_q15 wen_b sae_b ren_b q_zero vdd 0 vpw column
++ wl11_end wl12_end wl13_end wl14_end wl15_15 pch_far d_q15 wen_b sae_b ren_b q_zero zero_bl zero_blb vdd 0 vpw
++ column
 Xone wl0_end wl1_end wl2_end wl3_end wl4_end wl5_end wl6_end wl7_end wl8_end wl9_end wl10_end
-+ wl11_end wl12_end wl13_end wl14_end wl15_14 pch_far d_q14 wen_b sae_b ren_b q_one vdd 0 vpw column
++ wl11_end wl12_end wl13_end wl14_end wl15_14 pch_far d_q14 wen_b sae_b ren_b q_one one_bl one_blb vdd 0 vpw
++ column
 Xload_zero q_zero 0 0 vdd vdd q_zero_n sky130_fd_sc_hd__inv_1
 Xload_one q_one 0 0 vdd vdd q_one_n sky130_fd_sc_hd__inv_1
 
@@ -41,41 +42,41 @@ Xbias bias_en vpw vdd 0 wellbias
 Xwell vpw vdd 0 pwell_load
 
 * SELECTED WORDLINE
-* Row 15 crosses 16 columns at 2.5 ohm and 0.5 fF each. Every other column hangs two pass-gate
-* gates on its tap, the side storing 0 with its channel on VSS and the side storing 1 with both
-* terminals on VDD.
+* Row 15 crosses 16 columns at 2.5 ohm each (10 um of 0.5 um metal1). Every other column hangs
+* two pass-gate gates and 2.45 fF of wiring on its tap: the wiring of WL15 in the column's
+* extraction (build/extracted/column.spice from `signoff extract signoff/column.toml column`,
+* every capacitor on the net summed). The side storing 0 has its channel on VSS and the side
+* storing 1 both terminals on VDD. The two drawn columns carry their own wiring.
 Rwl15_0 wl15 wl15_0 2.5
-Cwl15_0 wl15_0 0 0.5f
+Cwl15_0 wl15_0 0 2.45f
 Rwl15_1 wl15_0 wl15_1 2.5
-Cwl15_1 wl15_1 0 0.5f
+Cwl15_1 wl15_1 0 2.45f
 Rwl15_2 wl15_1 wl15_2 2.5
-Cwl15_2 wl15_2 0 0.5f
+Cwl15_2 wl15_2 0 2.45f
 Rwl15_3 wl15_2 wl15_3 2.5
-Cwl15_3 wl15_3 0 0.5f
+Cwl15_3 wl15_3 0 2.45f
 Rwl15_4 wl15_3 wl15_4 2.5
-Cwl15_4 wl15_4 0 0.5f
+Cwl15_4 wl15_4 0 2.45f
 Rwl15_5 wl15_4 wl15_5 2.5
-Cwl15_5 wl15_5 0 0.5f
+Cwl15_5 wl15_5 0 2.45f
 Rwl15_6 wl15_5 wl15_6 2.5
-Cwl15_6 wl15_6 0 0.5f
+Cwl15_6 wl15_6 0 2.45f
 Rwl15_7 wl15_6 wl15_7 2.5
-Cwl15_7 wl15_7 0 0.5f
+Cwl15_7 wl15_7 0 2.45f
 Rwl15_8 wl15_7 wl15_8 2.5
-Cwl15_8 wl15_8 0 0.5f
+Cwl15_8 wl15_8 0 2.45f
 Rwl15_9 wl15_8 wl15_9 2.5
-Cwl15_9 wl15_9 0 0.5f
+Cwl15_9 wl15_9 0 2.45f
 Rwl15_10 wl15_9 wl15_10 2.5
-Cwl15_10 wl15_10 0 0.5f
+Cwl15_10 wl15_10 0 2.45f
 Rwl15_11 wl15_10 wl15_11 2.5
-Cwl15_11 wl15_11 0 0.5f
+Cwl15_11 wl15_11 0 2.45f
 Rwl15_12 wl15_11 wl15_12 2.5
-Cwl15_12 wl15_12 0 0.5f
+Cwl15_12 wl15_12 0 2.45f
 Rwl15_13 wl15_12 wl15_13 2.5
-Cwl15_13 wl15_13 0 0.5f
+Cwl15_13 wl15_13 0 2.45f
 Rwl15_14 wl15_13 wl15_14 2.5
-Cwl15_14 wl15_14 0 0.5f
 Rwl15_15 wl15_14 wl15_15 2.5
-Cwl15_15 wl15_15 0 0.5f
 Xpass0_low 0 wl15_0 0 vpw sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 Xpass0_high vdd wl15_0 vdd vpw sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 Xpass1_low 0 wl15_1 0 vpw sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
@@ -106,56 +107,61 @@ Xpass13_low 0 wl15_13 0 vpw sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 as=0.1595 ad=0
 Xpass13_high vdd wl15_13 vdd vpw sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 as=0.1595 ad=0.1595 ps=1.68 pd=1.68
 
 * IDLE WORDLINES
-* Rows that stay low carry only their wire, lumped at the far end.
+* Rows that stay low carry only the other 14 columns' wiring, 14 x 2.45 fF, lumped at the far end.
 Rwl0 wl0 wl0_end 40
-Cwl0 wl0_end 0 8f
+Cwl0 wl0_end 0 34.3f
 Rwl1 wl1 wl1_end 40
-Cwl1 wl1_end 0 8f
+Cwl1 wl1_end 0 34.3f
 Rwl2 wl2 wl2_end 40
-Cwl2 wl2_end 0 8f
+Cwl2 wl2_end 0 34.3f
 Rwl3 wl3 wl3_end 40
-Cwl3 wl3_end 0 8f
+Cwl3 wl3_end 0 34.3f
 Rwl4 wl4 wl4_end 40
-Cwl4 wl4_end 0 8f
+Cwl4 wl4_end 0 34.3f
 Rwl5 wl5 wl5_end 40
-Cwl5 wl5_end 0 8f
+Cwl5 wl5_end 0 34.3f
 Rwl6 wl6 wl6_end 40
-Cwl6 wl6_end 0 8f
+Cwl6 wl6_end 0 34.3f
 Rwl7 wl7 wl7_end 40
-Cwl7 wl7_end 0 8f
+Cwl7 wl7_end 0 34.3f
 Rwl8 wl8 wl8_end 40
-Cwl8 wl8_end 0 8f
+Cwl8 wl8_end 0 34.3f
 Rwl9 wl9 wl9_end 40
-Cwl9 wl9_end 0 8f
+Cwl9 wl9_end 0 34.3f
 Rwl10 wl10 wl10_end 40
-Cwl10 wl10_end 0 8f
+Cwl10 wl10_end 0 34.3f
 Rwl11 wl11 wl11_end 40
-Cwl11 wl11_end 0 8f
+Cwl11 wl11_end 0 34.3f
 Rwl12 wl12 wl12_end 40
-Cwl12 wl12_end 0 8f
+Cwl12 wl12_end 0 34.3f
 Rwl13 wl13 wl13_end 40
-Cwl13 wl13_end 0 8f
+Cwl13 wl13_end 0 34.3f
 Rwl14 wl14 wl14_end 40
-Cwl14 wl14_end 0 8f
+Cwl14 wl14_end 0 34.3f
 
 * DUMMY WORDLINE
-* 32 pass-gate gates of the dummy row, lumped at the far end of its wire
+* 32 pass-gate gates of the dummy row and 16 columns of wordline wiring (16 x 2.45 fF, as a
+* drawn row), lumped at the far end of its wire
 Rwld wld wld_far 40
-Cwld wld_far 0 8f
-Xwld_load 0 wld_far 0 vpw sky130_fd_pr__nfet_01v8 w=13.44 l=0.2 as=3.9 ad=3.9 ps=27.5 pd=27.5
+Cwld wld_far 0 39.2f
+Xwld_load 0 wld_far 0 vpw sky130_fd_pr__nfet_01v8 w=17.6 l=0.2 as=5.1 ad=5.1 ps=35.8 pd=35.8
 
 * PRECHARGE LINE
-* the other 14 columns' precharge devices, lumped at the middle
+* The other 14 columns' precharge devices, and their wiring of PCH_N in the column's
+* extraction (2.13 fF each, 29.8 fF in all), lumped at the middle.
 Rpch_near pch_n pch_middle 20
-Cpch_near pch_middle 0 4f
+Cpch_near pch_middle 0 14.9f
 Rpch_far pch_middle pch_far 20
-Cpch_far pch_far 0 4f
+Cpch_far pch_far 0 14.9f
 Xpch_true vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 as=4.06 ad=4.06 ps=28.6 pd=28.6
 Xpch_complement vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 as=4.06 ad=4.06 ps=28.6 pd=28.6
 Xpch_equaliser vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.6 pd=14.6
 
 * SENSE ENABLE LOADS
-* the gates that the other 14 sense amplifiers hang on SAE and REN, lumped
+* The gates that the other 14 sense amplifiers hang on SAE and REN, and their wiring in the
+* column's extraction: SAE 2.29 fF and REN 4.98 fF a column, lumped.
+Csae_wiring sae_b 0 32.1f
+Cren_wiring ren_b 0 69.7f
 Xsae_p vdd sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 as=3.41 ad=3.41 ps=24.1 pd=24.1
 Xsae_n 0 sae_b 0 0 sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 as=1.71 ad=1.71 ps=12.3 pd=12.3
 Xren_p vdd ren_b vdd vdd sky130_fd_pr__pfet_01v8 w=23.52 l=0.15 as=6.82 ad=6.82 ps=47.6 pd=47.6
@@ -164,8 +170,8 @@ Xren_n 0 ren_b 0 0 sky130_fd_pr__nfet_01v8 w=17.64 l=0.15 as=5.12 ad=5.12 ps=35.
 * STIMULUS
 * Every input through 1 kOhm with 200 ps edges. Reset is released at 0.6 ns and CLK rises at
 * 2.1 ns (50 %) to register a read of row 15 over the reset address 0, then every 12 ns.
-* WLEN rises 2.8 ns after CLK. The search moves SAE, and WLEN falls 1 ns and SAE 2 ns after
-* SAE rises.
+* WLEN rises 4.5 ns after CLK (t_WL). The search moves SAE, and WLEN falls 1 ns and SAE 2 ns
+* after SAE rises.
 Vrst_n rst_n_src 0 pwl(0 0 0.5n 0 0.7n {vdd})
 Rrst_n rst_n_src rst_n 1k
 Vclk clk_src 0 pulse(0 {vdd} 2.0n 200p 200p 5.8n 12n)
@@ -198,9 +204,9 @@ Rd14 data_src d14 1k
 Rd15 data_src d15 1k
 Vbias_en bias_en_src 0 {vdd}
 Rbias_en bias_en_src bias_en 1k
-Vwlen wlen_src 0 pulse(0 {vdd} 4.8n 200p 200p 2.1n 12n)
+Vwlen wlen_src 0 pulse(0 {vdd} 6.6n 200p 200p 2.1n 12n)
 Rwlen wlen_src wlen 1k
-Vsae sae_src 0 pulse(0 {vdd} 6.0n 200p 200p 1.8n 12n)
+Vsae sae_src 0 pulse(0 {vdd} 7.8n 200p 200p 1.8n 12n)
 Rsae sae_src sae 1k
 
 * STORED PATTERN
@@ -252,7 +258,7 @@ Rsae sae_src sae 1k
 set num_threads=1
 option klu
 save v(clk) v(sae) v(sae_b) v(vpw) v(q_zero) v(q_one)
-save v(xzero.bl_sa) v(xzero.blb_sa) v(xone.bl_sa) v(xone.blb_sa)
+save v(zero_bl) v(zero_blb) v(one_bl) v(one_blb)
 save v(xzero.xsa.sn) v(xzero.xsa.snb) v(xone.xsa.sn) v(xone.xsa.snb)
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
 
@@ -261,8 +267,8 @@ save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl1
 * 0, 0, 1, 1 with SAE 200 ps after the earliest correct edge, step 9 with SAE 200 ps before it.
 * Loop state lives in shell variables, which outlast the plots destroyed after each run. Every
 * measure starts from a sentinel, so one that did not run is counted and voids the figure.
-set lower = 4.9e-9
-set upper = 8.9e-9
+set lower = 6.7e-9
+set upper = 10.7e-9
 set passed = 0
 set missing = 0
 set late_right = 0
@@ -284,9 +290,9 @@ while step lt 10
     let cycles = 2
   end
   let sae_start = edge - 100e-12
-  let wlen_width = edge - 4.1e-9
+  let wlen_width = edge - 5.9e-9
   alter @vsae[pulse] = [ 0 $&supply $&sae_start 200e-12 200e-12 1.8e-9 12e-9 ]
-  alter @vwlen[pulse] = [ 0 $&supply 4.8e-9 200e-12 200e-12 $&wlen_width 12e-9 ]
+  alter @vwlen[pulse] = [ 0 $&supply 6.6e-9 200e-12 200e-12 $&wlen_width 12e-9 ]
   let first_check = edge + 4.5e-9
   let last_check = first_check + (cycles - 1) * 12e-9
   let stop = last_check + 100e-12
@@ -313,10 +319,10 @@ while step lt 10
   let sn_one = sentinel
   let snb_one = sentinel
   meas tran t_sense when v(sae_b)=$&half rise=1
-  meas tran bl_zero find v(xzero.bl_sa) when v(sae_b)=$&half rise=1
-  meas tran blb_zero find v(xzero.blb_sa) when v(sae_b)=$&half rise=1
-  meas tran bl_one find v(xone.bl_sa) when v(sae_b)=$&half rise=1
-  meas tran blb_one find v(xone.blb_sa) when v(sae_b)=$&half rise=1
+  meas tran bl_zero find v(zero_bl) when v(sae_b)=$&half rise=1
+  meas tran blb_zero find v(zero_blb) when v(sae_b)=$&half rise=1
+  meas tran bl_one find v(one_bl) when v(sae_b)=$&half rise=1
+  meas tran blb_one find v(one_blb) when v(sae_b)=$&half rise=1
   meas tran q_zero_end find v(q_zero) at=$first
   meas tran q_one_end find v(q_one) at=$first
   meas tran sn_zero find v(xzero.xsa.sn) at=$first

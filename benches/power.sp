@@ -3,9 +3,7 @@ power: read power at 20 MHz, alternate words of complementary data
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/array.spice
-.include $ROOT/netlist/pwell_load.spice
 .include $ROOT/netlist/dorwell_sram.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * SUPPLIES
 * The output loads have their own source, so vsupply carries the macro alone.
@@ -36,12 +34,13 @@ xload15 q15 0 0 vdd_load vdd_load qload15 sky130_fd_sc_hd__inv_1
 
 * CLOCK AND TIMING
 * Every input goes through 1 kOhm with 200 ps edges. CLK rises at 10 ns and every 50 ns after.
-* WLEN is high from 3 to 6 ns after each rising edge, and SAE from 5.5 ns to the falling edge.
+* WLEN is high from 4.5 to 7.5 ns after each rising edge (t_WL 4.5 ns), and SAE from 7 ns to the
+* falling edge.
 vclk clk_drive 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 rclk clk_drive clk 1k
-vwlen wlen_drive 0 pulse(0 {vdd} 13n 200p 200p 2.8n 50n)
+vwlen wlen_drive 0 pulse(0 {vdd} 14.5n 200p 200p 2.8n 50n)
 rwlen wlen_drive wlen 1k
-vsae sae_drive 0 pulse(0 {vdd} 15.5n 200p 200p 19.3n 50n)
+vsae sae_drive 0 pulse(0 {vdd} 17n 200p 200p 17.8n 50n)
 rsae sae_drive sae 1k
 
 * ADDRESS
@@ -92,78 +91,79 @@ rdata15 data_drive d15 1k
 * CELLS
 * Odd rows hold 0xA5A5 and even rows 0x5A5A, so words 5 and 10 are complements. VPW has no
 * initial condition because the operating point with the bias on is the generator's settled state.
-.ic v(xdut.xarray.xcol0.xdummy_top.q)=0 v(xdut.xarray.xcol1.xdummy_top.q)=0 v(xdut.xarray.xcol2.xdummy_top.q)=0 v(xdut.xarray.xcol3.xdummy_top.q)=0
-+ v(xdut.xarray.xcol4.xdummy_top.q)=0 v(xdut.xarray.xcol5.xdummy_top.q)=0 v(xdut.xarray.xcol6.xdummy_top.q)=0 v(xdut.xarray.xcol7.xdummy_top.q)=0
-+ v(xdut.xarray.xcol8.xdummy_top.q)=0 v(xdut.xarray.xcol9.xdummy_top.q)=0 v(xdut.xarray.xcol10.xdummy_top.q)=0 v(xdut.xarray.xcol11.xdummy_top.q)=0
-+ v(xdut.xarray.xcol12.xdummy_top.q)=0 v(xdut.xarray.xcol13.xdummy_top.q)=0 v(xdut.xarray.xcol14.xdummy_top.q)=0 v(xdut.xarray.xcol15.xdummy_top.q)=0
-.ic v(xdut.xarray.xcol0.xcell0.q)=0 v(xdut.xarray.xcol1.xcell0.q)={vdd} v(xdut.xarray.xcol2.xcell0.q)=0 v(xdut.xarray.xcol3.xcell0.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell0.q)={vdd} v(xdut.xarray.xcol5.xcell0.q)=0 v(xdut.xarray.xcol6.xcell0.q)={vdd} v(xdut.xarray.xcol7.xcell0.q)=0
-+ v(xdut.xarray.xcol8.xcell0.q)=0 v(xdut.xarray.xcol9.xcell0.q)={vdd} v(xdut.xarray.xcol10.xcell0.q)=0 v(xdut.xarray.xcol11.xcell0.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell0.q)={vdd} v(xdut.xarray.xcol13.xcell0.q)=0 v(xdut.xarray.xcol14.xcell0.q)={vdd} v(xdut.xarray.xcol15.xcell0.q)=0
-.ic v(xdut.xarray.xcol0.xcell1.q)={vdd} v(xdut.xarray.xcol1.xcell1.q)=0 v(xdut.xarray.xcol2.xcell1.q)={vdd} v(xdut.xarray.xcol3.xcell1.q)=0
-+ v(xdut.xarray.xcol4.xcell1.q)=0 v(xdut.xarray.xcol5.xcell1.q)={vdd} v(xdut.xarray.xcol6.xcell1.q)=0 v(xdut.xarray.xcol7.xcell1.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell1.q)={vdd} v(xdut.xarray.xcol9.xcell1.q)=0 v(xdut.xarray.xcol10.xcell1.q)={vdd} v(xdut.xarray.xcol11.xcell1.q)=0
-+ v(xdut.xarray.xcol12.xcell1.q)=0 v(xdut.xarray.xcol13.xcell1.q)={vdd} v(xdut.xarray.xcol14.xcell1.q)=0 v(xdut.xarray.xcol15.xcell1.q)={vdd}
-.ic v(xdut.xarray.xcol0.xcell2.q)=0 v(xdut.xarray.xcol1.xcell2.q)={vdd} v(xdut.xarray.xcol2.xcell2.q)=0 v(xdut.xarray.xcol3.xcell2.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell2.q)={vdd} v(xdut.xarray.xcol5.xcell2.q)=0 v(xdut.xarray.xcol6.xcell2.q)={vdd} v(xdut.xarray.xcol7.xcell2.q)=0
-+ v(xdut.xarray.xcol8.xcell2.q)=0 v(xdut.xarray.xcol9.xcell2.q)={vdd} v(xdut.xarray.xcol10.xcell2.q)=0 v(xdut.xarray.xcol11.xcell2.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell2.q)={vdd} v(xdut.xarray.xcol13.xcell2.q)=0 v(xdut.xarray.xcol14.xcell2.q)={vdd} v(xdut.xarray.xcol15.xcell2.q)=0
-.ic v(xdut.xarray.xcol0.xcell3.q)={vdd} v(xdut.xarray.xcol1.xcell3.q)=0 v(xdut.xarray.xcol2.xcell3.q)={vdd} v(xdut.xarray.xcol3.xcell3.q)=0
-+ v(xdut.xarray.xcol4.xcell3.q)=0 v(xdut.xarray.xcol5.xcell3.q)={vdd} v(xdut.xarray.xcol6.xcell3.q)=0 v(xdut.xarray.xcol7.xcell3.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell3.q)={vdd} v(xdut.xarray.xcol9.xcell3.q)=0 v(xdut.xarray.xcol10.xcell3.q)={vdd} v(xdut.xarray.xcol11.xcell3.q)=0
-+ v(xdut.xarray.xcol12.xcell3.q)=0 v(xdut.xarray.xcol13.xcell3.q)={vdd} v(xdut.xarray.xcol14.xcell3.q)=0 v(xdut.xarray.xcol15.xcell3.q)={vdd}
-.ic v(xdut.xarray.xcol0.xcell4.q)=0 v(xdut.xarray.xcol1.xcell4.q)={vdd} v(xdut.xarray.xcol2.xcell4.q)=0 v(xdut.xarray.xcol3.xcell4.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell4.q)={vdd} v(xdut.xarray.xcol5.xcell4.q)=0 v(xdut.xarray.xcol6.xcell4.q)={vdd} v(xdut.xarray.xcol7.xcell4.q)=0
-+ v(xdut.xarray.xcol8.xcell4.q)=0 v(xdut.xarray.xcol9.xcell4.q)={vdd} v(xdut.xarray.xcol10.xcell4.q)=0 v(xdut.xarray.xcol11.xcell4.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell4.q)={vdd} v(xdut.xarray.xcol13.xcell4.q)=0 v(xdut.xarray.xcol14.xcell4.q)={vdd} v(xdut.xarray.xcol15.xcell4.q)=0
-.ic v(xdut.xarray.xcol0.xcell5.q)={vdd} v(xdut.xarray.xcol1.xcell5.q)=0 v(xdut.xarray.xcol2.xcell5.q)={vdd} v(xdut.xarray.xcol3.xcell5.q)=0
-+ v(xdut.xarray.xcol4.xcell5.q)=0 v(xdut.xarray.xcol5.xcell5.q)={vdd} v(xdut.xarray.xcol6.xcell5.q)=0 v(xdut.xarray.xcol7.xcell5.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell5.q)={vdd} v(xdut.xarray.xcol9.xcell5.q)=0 v(xdut.xarray.xcol10.xcell5.q)={vdd} v(xdut.xarray.xcol11.xcell5.q)=0
-+ v(xdut.xarray.xcol12.xcell5.q)=0 v(xdut.xarray.xcol13.xcell5.q)={vdd} v(xdut.xarray.xcol14.xcell5.q)=0 v(xdut.xarray.xcol15.xcell5.q)={vdd}
-.ic v(xdut.xarray.xcol0.xcell6.q)=0 v(xdut.xarray.xcol1.xcell6.q)={vdd} v(xdut.xarray.xcol2.xcell6.q)=0 v(xdut.xarray.xcol3.xcell6.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell6.q)={vdd} v(xdut.xarray.xcol5.xcell6.q)=0 v(xdut.xarray.xcol6.xcell6.q)={vdd} v(xdut.xarray.xcol7.xcell6.q)=0
-+ v(xdut.xarray.xcol8.xcell6.q)=0 v(xdut.xarray.xcol9.xcell6.q)={vdd} v(xdut.xarray.xcol10.xcell6.q)=0 v(xdut.xarray.xcol11.xcell6.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell6.q)={vdd} v(xdut.xarray.xcol13.xcell6.q)=0 v(xdut.xarray.xcol14.xcell6.q)={vdd} v(xdut.xarray.xcol15.xcell6.q)=0
-.ic v(xdut.xarray.xcol0.xcell7.q)={vdd} v(xdut.xarray.xcol1.xcell7.q)=0 v(xdut.xarray.xcol2.xcell7.q)={vdd} v(xdut.xarray.xcol3.xcell7.q)=0
-+ v(xdut.xarray.xcol4.xcell7.q)=0 v(xdut.xarray.xcol5.xcell7.q)={vdd} v(xdut.xarray.xcol6.xcell7.q)=0 v(xdut.xarray.xcol7.xcell7.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell7.q)={vdd} v(xdut.xarray.xcol9.xcell7.q)=0 v(xdut.xarray.xcol10.xcell7.q)={vdd} v(xdut.xarray.xcol11.xcell7.q)=0
-+ v(xdut.xarray.xcol12.xcell7.q)=0 v(xdut.xarray.xcol13.xcell7.q)={vdd} v(xdut.xarray.xcol14.xcell7.q)=0 v(xdut.xarray.xcol15.xcell7.q)={vdd}
-.ic v(xdut.xarray.xcol0.xcell8.q)=0 v(xdut.xarray.xcol1.xcell8.q)={vdd} v(xdut.xarray.xcol2.xcell8.q)=0 v(xdut.xarray.xcol3.xcell8.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell8.q)={vdd} v(xdut.xarray.xcol5.xcell8.q)=0 v(xdut.xarray.xcol6.xcell8.q)={vdd} v(xdut.xarray.xcol7.xcell8.q)=0
-+ v(xdut.xarray.xcol8.xcell8.q)=0 v(xdut.xarray.xcol9.xcell8.q)={vdd} v(xdut.xarray.xcol10.xcell8.q)=0 v(xdut.xarray.xcol11.xcell8.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell8.q)={vdd} v(xdut.xarray.xcol13.xcell8.q)=0 v(xdut.xarray.xcol14.xcell8.q)={vdd} v(xdut.xarray.xcol15.xcell8.q)=0
-.ic v(xdut.xarray.xcol0.xcell9.q)={vdd} v(xdut.xarray.xcol1.xcell9.q)=0 v(xdut.xarray.xcol2.xcell9.q)={vdd} v(xdut.xarray.xcol3.xcell9.q)=0
-+ v(xdut.xarray.xcol4.xcell9.q)=0 v(xdut.xarray.xcol5.xcell9.q)={vdd} v(xdut.xarray.xcol6.xcell9.q)=0 v(xdut.xarray.xcol7.xcell9.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell9.q)={vdd} v(xdut.xarray.xcol9.xcell9.q)=0 v(xdut.xarray.xcol10.xcell9.q)={vdd} v(xdut.xarray.xcol11.xcell9.q)=0
-+ v(xdut.xarray.xcol12.xcell9.q)=0 v(xdut.xarray.xcol13.xcell9.q)={vdd} v(xdut.xarray.xcol14.xcell9.q)=0 v(xdut.xarray.xcol15.xcell9.q)={vdd}
-.ic v(xdut.xarray.xcol0.xcell10.q)=0 v(xdut.xarray.xcol1.xcell10.q)={vdd} v(xdut.xarray.xcol2.xcell10.q)=0 v(xdut.xarray.xcol3.xcell10.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell10.q)={vdd} v(xdut.xarray.xcol5.xcell10.q)=0 v(xdut.xarray.xcol6.xcell10.q)={vdd} v(xdut.xarray.xcol7.xcell10.q)=0
-+ v(xdut.xarray.xcol8.xcell10.q)=0 v(xdut.xarray.xcol9.xcell10.q)={vdd} v(xdut.xarray.xcol10.xcell10.q)=0 v(xdut.xarray.xcol11.xcell10.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell10.q)={vdd} v(xdut.xarray.xcol13.xcell10.q)=0 v(xdut.xarray.xcol14.xcell10.q)={vdd} v(xdut.xarray.xcol15.xcell10.q)=0
-.ic v(xdut.xarray.xcol0.xcell11.q)={vdd} v(xdut.xarray.xcol1.xcell11.q)=0 v(xdut.xarray.xcol2.xcell11.q)={vdd} v(xdut.xarray.xcol3.xcell11.q)=0
-+ v(xdut.xarray.xcol4.xcell11.q)=0 v(xdut.xarray.xcol5.xcell11.q)={vdd} v(xdut.xarray.xcol6.xcell11.q)=0 v(xdut.xarray.xcol7.xcell11.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell11.q)={vdd} v(xdut.xarray.xcol9.xcell11.q)=0 v(xdut.xarray.xcol10.xcell11.q)={vdd} v(xdut.xarray.xcol11.xcell11.q)=0
-+ v(xdut.xarray.xcol12.xcell11.q)=0 v(xdut.xarray.xcol13.xcell11.q)={vdd} v(xdut.xarray.xcol14.xcell11.q)=0 v(xdut.xarray.xcol15.xcell11.q)={vdd}
-.ic v(xdut.xarray.xcol0.xcell12.q)=0 v(xdut.xarray.xcol1.xcell12.q)={vdd} v(xdut.xarray.xcol2.xcell12.q)=0 v(xdut.xarray.xcol3.xcell12.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell12.q)={vdd} v(xdut.xarray.xcol5.xcell12.q)=0 v(xdut.xarray.xcol6.xcell12.q)={vdd} v(xdut.xarray.xcol7.xcell12.q)=0
-+ v(xdut.xarray.xcol8.xcell12.q)=0 v(xdut.xarray.xcol9.xcell12.q)={vdd} v(xdut.xarray.xcol10.xcell12.q)=0 v(xdut.xarray.xcol11.xcell12.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell12.q)={vdd} v(xdut.xarray.xcol13.xcell12.q)=0 v(xdut.xarray.xcol14.xcell12.q)={vdd} v(xdut.xarray.xcol15.xcell12.q)=0
-.ic v(xdut.xarray.xcol0.xcell13.q)={vdd} v(xdut.xarray.xcol1.xcell13.q)=0 v(xdut.xarray.xcol2.xcell13.q)={vdd} v(xdut.xarray.xcol3.xcell13.q)=0
-+ v(xdut.xarray.xcol4.xcell13.q)=0 v(xdut.xarray.xcol5.xcell13.q)={vdd} v(xdut.xarray.xcol6.xcell13.q)=0 v(xdut.xarray.xcol7.xcell13.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell13.q)={vdd} v(xdut.xarray.xcol9.xcell13.q)=0 v(xdut.xarray.xcol10.xcell13.q)={vdd} v(xdut.xarray.xcol11.xcell13.q)=0
-+ v(xdut.xarray.xcol12.xcell13.q)=0 v(xdut.xarray.xcol13.xcell13.q)={vdd} v(xdut.xarray.xcol14.xcell13.q)=0 v(xdut.xarray.xcol15.xcell13.q)={vdd}
-.ic v(xdut.xarray.xcol0.xcell14.q)=0 v(xdut.xarray.xcol1.xcell14.q)={vdd} v(xdut.xarray.xcol2.xcell14.q)=0 v(xdut.xarray.xcol3.xcell14.q)={vdd}
-+ v(xdut.xarray.xcol4.xcell14.q)={vdd} v(xdut.xarray.xcol5.xcell14.q)=0 v(xdut.xarray.xcol6.xcell14.q)={vdd} v(xdut.xarray.xcol7.xcell14.q)=0
-+ v(xdut.xarray.xcol8.xcell14.q)=0 v(xdut.xarray.xcol9.xcell14.q)={vdd} v(xdut.xarray.xcol10.xcell14.q)=0 v(xdut.xarray.xcol11.xcell14.q)={vdd}
-+ v(xdut.xarray.xcol12.xcell14.q)={vdd} v(xdut.xarray.xcol13.xcell14.q)=0 v(xdut.xarray.xcol14.xcell14.q)={vdd} v(xdut.xarray.xcol15.xcell14.q)=0
-.ic v(xdut.xarray.xcol0.xcell15.q)={vdd} v(xdut.xarray.xcol1.xcell15.q)=0 v(xdut.xarray.xcol2.xcell15.q)={vdd} v(xdut.xarray.xcol3.xcell15.q)=0
-+ v(xdut.xarray.xcol4.xcell15.q)=0 v(xdut.xarray.xcol5.xcell15.q)={vdd} v(xdut.xarray.xcol6.xcell15.q)=0 v(xdut.xarray.xcol7.xcell15.q)={vdd}
-+ v(xdut.xarray.xcol8.xcell15.q)={vdd} v(xdut.xarray.xcol9.xcell15.q)=0 v(xdut.xarray.xcol10.xcell15.q)={vdd} v(xdut.xarray.xcol11.xcell15.q)=0
-+ v(xdut.xarray.xcol12.xcell15.q)=0 v(xdut.xarray.xcol13.xcell15.q)={vdd} v(xdut.xarray.xcol14.xcell15.q)=0 v(xdut.xarray.xcol15.xcell15.q)={vdd}
-.ic v(xdut.xarray.xcol0.xdummy_bottom.q)=0 v(xdut.xarray.xcol1.xdummy_bottom.q)=0 v(xdut.xarray.xcol2.xdummy_bottom.q)=0 v(xdut.xarray.xcol3.xdummy_bottom.q)=0
-+ v(xdut.xarray.xcol4.xdummy_bottom.q)=0 v(xdut.xarray.xcol5.xdummy_bottom.q)=0 v(xdut.xarray.xcol6.xdummy_bottom.q)=0 v(xdut.xarray.xcol7.xdummy_bottom.q)=0
-+ v(xdut.xarray.xcol8.xdummy_bottom.q)=0 v(xdut.xarray.xcol9.xdummy_bottom.q)=0 v(xdut.xarray.xcol10.xdummy_bottom.q)=0 v(xdut.xarray.xcol11.xdummy_bottom.q)=0
-+ v(xdut.xarray.xcol12.xdummy_bottom.q)=0 v(xdut.xarray.xcol13.xdummy_bottom.q)=0 v(xdut.xarray.xcol14.xdummy_bottom.q)=0 v(xdut.xarray.xcol15.xdummy_bottom.q)=0
+* The columns are extracted and flat, so a cell's node is xcolN.xcellR_q.
+.ic v(xdut.xarray.xcol0.xdummy_top_q)=0 v(xdut.xarray.xcol1.xdummy_top_q)=0 v(xdut.xarray.xcol2.xdummy_top_q)=0 v(xdut.xarray.xcol3.xdummy_top_q)=0
++ v(xdut.xarray.xcol4.xdummy_top_q)=0 v(xdut.xarray.xcol5.xdummy_top_q)=0 v(xdut.xarray.xcol6.xdummy_top_q)=0 v(xdut.xarray.xcol7.xdummy_top_q)=0
++ v(xdut.xarray.xcol8.xdummy_top_q)=0 v(xdut.xarray.xcol9.xdummy_top_q)=0 v(xdut.xarray.xcol10.xdummy_top_q)=0 v(xdut.xarray.xcol11.xdummy_top_q)=0
++ v(xdut.xarray.xcol12.xdummy_top_q)=0 v(xdut.xarray.xcol13.xdummy_top_q)=0 v(xdut.xarray.xcol14.xdummy_top_q)=0 v(xdut.xarray.xcol15.xdummy_top_q)=0
+.ic v(xdut.xarray.xcol0.xcell0_q)=0 v(xdut.xarray.xcol1.xcell0_q)={vdd} v(xdut.xarray.xcol2.xcell0_q)=0 v(xdut.xarray.xcol3.xcell0_q)={vdd}
++ v(xdut.xarray.xcol4.xcell0_q)={vdd} v(xdut.xarray.xcol5.xcell0_q)=0 v(xdut.xarray.xcol6.xcell0_q)={vdd} v(xdut.xarray.xcol7.xcell0_q)=0
++ v(xdut.xarray.xcol8.xcell0_q)=0 v(xdut.xarray.xcol9.xcell0_q)={vdd} v(xdut.xarray.xcol10.xcell0_q)=0 v(xdut.xarray.xcol11.xcell0_q)={vdd}
++ v(xdut.xarray.xcol12.xcell0_q)={vdd} v(xdut.xarray.xcol13.xcell0_q)=0 v(xdut.xarray.xcol14.xcell0_q)={vdd} v(xdut.xarray.xcol15.xcell0_q)=0
+.ic v(xdut.xarray.xcol0.xcell1_q)={vdd} v(xdut.xarray.xcol1.xcell1_q)=0 v(xdut.xarray.xcol2.xcell1_q)={vdd} v(xdut.xarray.xcol3.xcell1_q)=0
++ v(xdut.xarray.xcol4.xcell1_q)=0 v(xdut.xarray.xcol5.xcell1_q)={vdd} v(xdut.xarray.xcol6.xcell1_q)=0 v(xdut.xarray.xcol7.xcell1_q)={vdd}
++ v(xdut.xarray.xcol8.xcell1_q)={vdd} v(xdut.xarray.xcol9.xcell1_q)=0 v(xdut.xarray.xcol10.xcell1_q)={vdd} v(xdut.xarray.xcol11.xcell1_q)=0
++ v(xdut.xarray.xcol12.xcell1_q)=0 v(xdut.xarray.xcol13.xcell1_q)={vdd} v(xdut.xarray.xcol14.xcell1_q)=0 v(xdut.xarray.xcol15.xcell1_q)={vdd}
+.ic v(xdut.xarray.xcol0.xcell2_q)=0 v(xdut.xarray.xcol1.xcell2_q)={vdd} v(xdut.xarray.xcol2.xcell2_q)=0 v(xdut.xarray.xcol3.xcell2_q)={vdd}
++ v(xdut.xarray.xcol4.xcell2_q)={vdd} v(xdut.xarray.xcol5.xcell2_q)=0 v(xdut.xarray.xcol6.xcell2_q)={vdd} v(xdut.xarray.xcol7.xcell2_q)=0
++ v(xdut.xarray.xcol8.xcell2_q)=0 v(xdut.xarray.xcol9.xcell2_q)={vdd} v(xdut.xarray.xcol10.xcell2_q)=0 v(xdut.xarray.xcol11.xcell2_q)={vdd}
++ v(xdut.xarray.xcol12.xcell2_q)={vdd} v(xdut.xarray.xcol13.xcell2_q)=0 v(xdut.xarray.xcol14.xcell2_q)={vdd} v(xdut.xarray.xcol15.xcell2_q)=0
+.ic v(xdut.xarray.xcol0.xcell3_q)={vdd} v(xdut.xarray.xcol1.xcell3_q)=0 v(xdut.xarray.xcol2.xcell3_q)={vdd} v(xdut.xarray.xcol3.xcell3_q)=0
++ v(xdut.xarray.xcol4.xcell3_q)=0 v(xdut.xarray.xcol5.xcell3_q)={vdd} v(xdut.xarray.xcol6.xcell3_q)=0 v(xdut.xarray.xcol7.xcell3_q)={vdd}
++ v(xdut.xarray.xcol8.xcell3_q)={vdd} v(xdut.xarray.xcol9.xcell3_q)=0 v(xdut.xarray.xcol10.xcell3_q)={vdd} v(xdut.xarray.xcol11.xcell3_q)=0
++ v(xdut.xarray.xcol12.xcell3_q)=0 v(xdut.xarray.xcol13.xcell3_q)={vdd} v(xdut.xarray.xcol14.xcell3_q)=0 v(xdut.xarray.xcol15.xcell3_q)={vdd}
+.ic v(xdut.xarray.xcol0.xcell4_q)=0 v(xdut.xarray.xcol1.xcell4_q)={vdd} v(xdut.xarray.xcol2.xcell4_q)=0 v(xdut.xarray.xcol3.xcell4_q)={vdd}
++ v(xdut.xarray.xcol4.xcell4_q)={vdd} v(xdut.xarray.xcol5.xcell4_q)=0 v(xdut.xarray.xcol6.xcell4_q)={vdd} v(xdut.xarray.xcol7.xcell4_q)=0
++ v(xdut.xarray.xcol8.xcell4_q)=0 v(xdut.xarray.xcol9.xcell4_q)={vdd} v(xdut.xarray.xcol10.xcell4_q)=0 v(xdut.xarray.xcol11.xcell4_q)={vdd}
++ v(xdut.xarray.xcol12.xcell4_q)={vdd} v(xdut.xarray.xcol13.xcell4_q)=0 v(xdut.xarray.xcol14.xcell4_q)={vdd} v(xdut.xarray.xcol15.xcell4_q)=0
+.ic v(xdut.xarray.xcol0.xcell5_q)={vdd} v(xdut.xarray.xcol1.xcell5_q)=0 v(xdut.xarray.xcol2.xcell5_q)={vdd} v(xdut.xarray.xcol3.xcell5_q)=0
++ v(xdut.xarray.xcol4.xcell5_q)=0 v(xdut.xarray.xcol5.xcell5_q)={vdd} v(xdut.xarray.xcol6.xcell5_q)=0 v(xdut.xarray.xcol7.xcell5_q)={vdd}
++ v(xdut.xarray.xcol8.xcell5_q)={vdd} v(xdut.xarray.xcol9.xcell5_q)=0 v(xdut.xarray.xcol10.xcell5_q)={vdd} v(xdut.xarray.xcol11.xcell5_q)=0
++ v(xdut.xarray.xcol12.xcell5_q)=0 v(xdut.xarray.xcol13.xcell5_q)={vdd} v(xdut.xarray.xcol14.xcell5_q)=0 v(xdut.xarray.xcol15.xcell5_q)={vdd}
+.ic v(xdut.xarray.xcol0.xcell6_q)=0 v(xdut.xarray.xcol1.xcell6_q)={vdd} v(xdut.xarray.xcol2.xcell6_q)=0 v(xdut.xarray.xcol3.xcell6_q)={vdd}
++ v(xdut.xarray.xcol4.xcell6_q)={vdd} v(xdut.xarray.xcol5.xcell6_q)=0 v(xdut.xarray.xcol6.xcell6_q)={vdd} v(xdut.xarray.xcol7.xcell6_q)=0
++ v(xdut.xarray.xcol8.xcell6_q)=0 v(xdut.xarray.xcol9.xcell6_q)={vdd} v(xdut.xarray.xcol10.xcell6_q)=0 v(xdut.xarray.xcol11.xcell6_q)={vdd}
++ v(xdut.xarray.xcol12.xcell6_q)={vdd} v(xdut.xarray.xcol13.xcell6_q)=0 v(xdut.xarray.xcol14.xcell6_q)={vdd} v(xdut.xarray.xcol15.xcell6_q)=0
+.ic v(xdut.xarray.xcol0.xcell7_q)={vdd} v(xdut.xarray.xcol1.xcell7_q)=0 v(xdut.xarray.xcol2.xcell7_q)={vdd} v(xdut.xarray.xcol3.xcell7_q)=0
++ v(xdut.xarray.xcol4.xcell7_q)=0 v(xdut.xarray.xcol5.xcell7_q)={vdd} v(xdut.xarray.xcol6.xcell7_q)=0 v(xdut.xarray.xcol7.xcell7_q)={vdd}
++ v(xdut.xarray.xcol8.xcell7_q)={vdd} v(xdut.xarray.xcol9.xcell7_q)=0 v(xdut.xarray.xcol10.xcell7_q)={vdd} v(xdut.xarray.xcol11.xcell7_q)=0
++ v(xdut.xarray.xcol12.xcell7_q)=0 v(xdut.xarray.xcol13.xcell7_q)={vdd} v(xdut.xarray.xcol14.xcell7_q)=0 v(xdut.xarray.xcol15.xcell7_q)={vdd}
+.ic v(xdut.xarray.xcol0.xcell8_q)=0 v(xdut.xarray.xcol1.xcell8_q)={vdd} v(xdut.xarray.xcol2.xcell8_q)=0 v(xdut.xarray.xcol3.xcell8_q)={vdd}
++ v(xdut.xarray.xcol4.xcell8_q)={vdd} v(xdut.xarray.xcol5.xcell8_q)=0 v(xdut.xarray.xcol6.xcell8_q)={vdd} v(xdut.xarray.xcol7.xcell8_q)=0
++ v(xdut.xarray.xcol8.xcell8_q)=0 v(xdut.xarray.xcol9.xcell8_q)={vdd} v(xdut.xarray.xcol10.xcell8_q)=0 v(xdut.xarray.xcol11.xcell8_q)={vdd}
++ v(xdut.xarray.xcol12.xcell8_q)={vdd} v(xdut.xarray.xcol13.xcell8_q)=0 v(xdut.xarray.xcol14.xcell8_q)={vdd} v(xdut.xarray.xcol15.xcell8_q)=0
+.ic v(xdut.xarray.xcol0.xcell9_q)={vdd} v(xdut.xarray.xcol1.xcell9_q)=0 v(xdut.xarray.xcol2.xcell9_q)={vdd} v(xdut.xarray.xcol3.xcell9_q)=0
++ v(xdut.xarray.xcol4.xcell9_q)=0 v(xdut.xarray.xcol5.xcell9_q)={vdd} v(xdut.xarray.xcol6.xcell9_q)=0 v(xdut.xarray.xcol7.xcell9_q)={vdd}
++ v(xdut.xarray.xcol8.xcell9_q)={vdd} v(xdut.xarray.xcol9.xcell9_q)=0 v(xdut.xarray.xcol10.xcell9_q)={vdd} v(xdut.xarray.xcol11.xcell9_q)=0
++ v(xdut.xarray.xcol12.xcell9_q)=0 v(xdut.xarray.xcol13.xcell9_q)={vdd} v(xdut.xarray.xcol14.xcell9_q)=0 v(xdut.xarray.xcol15.xcell9_q)={vdd}
+.ic v(xdut.xarray.xcol0.xcell10_q)=0 v(xdut.xarray.xcol1.xcell10_q)={vdd} v(xdut.xarray.xcol2.xcell10_q)=0 v(xdut.xarray.xcol3.xcell10_q)={vdd}
++ v(xdut.xarray.xcol4.xcell10_q)={vdd} v(xdut.xarray.xcol5.xcell10_q)=0 v(xdut.xarray.xcol6.xcell10_q)={vdd} v(xdut.xarray.xcol7.xcell10_q)=0
++ v(xdut.xarray.xcol8.xcell10_q)=0 v(xdut.xarray.xcol9.xcell10_q)={vdd} v(xdut.xarray.xcol10.xcell10_q)=0 v(xdut.xarray.xcol11.xcell10_q)={vdd}
++ v(xdut.xarray.xcol12.xcell10_q)={vdd} v(xdut.xarray.xcol13.xcell10_q)=0 v(xdut.xarray.xcol14.xcell10_q)={vdd} v(xdut.xarray.xcol15.xcell10_q)=0
+.ic v(xdut.xarray.xcol0.xcell11_q)={vdd} v(xdut.xarray.xcol1.xcell11_q)=0 v(xdut.xarray.xcol2.xcell11_q)={vdd} v(xdut.xarray.xcol3.xcell11_q)=0
++ v(xdut.xarray.xcol4.xcell11_q)=0 v(xdut.xarray.xcol5.xcell11_q)={vdd} v(xdut.xarray.xcol6.xcell11_q)=0 v(xdut.xarray.xcol7.xcell11_q)={vdd}
++ v(xdut.xarray.xcol8.xcell11_q)={vdd} v(xdut.xarray.xcol9.xcell11_q)=0 v(xdut.xarray.xcol10.xcell11_q)={vdd} v(xdut.xarray.xcol11.xcell11_q)=0
++ v(xdut.xarray.xcol12.xcell11_q)=0 v(xdut.xarray.xcol13.xcell11_q)={vdd} v(xdut.xarray.xcol14.xcell11_q)=0 v(xdut.xarray.xcol15.xcell11_q)={vdd}
+.ic v(xdut.xarray.xcol0.xcell12_q)=0 v(xdut.xarray.xcol1.xcell12_q)={vdd} v(xdut.xarray.xcol2.xcell12_q)=0 v(xdut.xarray.xcol3.xcell12_q)={vdd}
++ v(xdut.xarray.xcol4.xcell12_q)={vdd} v(xdut.xarray.xcol5.xcell12_q)=0 v(xdut.xarray.xcol6.xcell12_q)={vdd} v(xdut.xarray.xcol7.xcell12_q)=0
++ v(xdut.xarray.xcol8.xcell12_q)=0 v(xdut.xarray.xcol9.xcell12_q)={vdd} v(xdut.xarray.xcol10.xcell12_q)=0 v(xdut.xarray.xcol11.xcell12_q)={vdd}
++ v(xdut.xarray.xcol12.xcell12_q)={vdd} v(xdut.xarray.xcol13.xcell12_q)=0 v(xdut.xarray.xcol14.xcell12_q)={vdd} v(xdut.xarray.xcol15.xcell12_q)=0
+.ic v(xdut.xarray.xcol0.xcell13_q)={vdd} v(xdut.xarray.xcol1.xcell13_q)=0 v(xdut.xarray.xcol2.xcell13_q)={vdd} v(xdut.xarray.xcol3.xcell13_q)=0
++ v(xdut.xarray.xcol4.xcell13_q)=0 v(xdut.xarray.xcol5.xcell13_q)={vdd} v(xdut.xarray.xcol6.xcell13_q)=0 v(xdut.xarray.xcol7.xcell13_q)={vdd}
++ v(xdut.xarray.xcol8.xcell13_q)={vdd} v(xdut.xarray.xcol9.xcell13_q)=0 v(xdut.xarray.xcol10.xcell13_q)={vdd} v(xdut.xarray.xcol11.xcell13_q)=0
++ v(xdut.xarray.xcol12.xcell13_q)=0 v(xdut.xarray.xcol13.xcell13_q)={vdd} v(xdut.xarray.xcol14.xcell13_q)=0 v(xdut.xarray.xcol15.xcell13_q)={vdd}
+.ic v(xdut.xarray.xcol0.xcell14_q)=0 v(xdut.xarray.xcol1.xcell14_q)={vdd} v(xdut.xarray.xcol2.xcell14_q)=0 v(xdut.xarray.xcol3.xcell14_q)={vdd}
++ v(xdut.xarray.xcol4.xcell14_q)={vdd} v(xdut.xarray.xcol5.xcell14_q)=0 v(xdut.xarray.xcol6.xcell14_q)={vdd} v(xdut.xarray.xcol7.xcell14_q)=0
++ v(xdut.xarray.xcol8.xcell14_q)=0 v(xdut.xarray.xcol9.xcell14_q)={vdd} v(xdut.xarray.xcol10.xcell14_q)=0 v(xdut.xarray.xcol11.xcell14_q)={vdd}
++ v(xdut.xarray.xcol12.xcell14_q)={vdd} v(xdut.xarray.xcol13.xcell14_q)=0 v(xdut.xarray.xcol14.xcell14_q)={vdd} v(xdut.xarray.xcol15.xcell14_q)=0
+.ic v(xdut.xarray.xcol0.xcell15_q)={vdd} v(xdut.xarray.xcol1.xcell15_q)=0 v(xdut.xarray.xcol2.xcell15_q)={vdd} v(xdut.xarray.xcol3.xcell15_q)=0
++ v(xdut.xarray.xcol4.xcell15_q)=0 v(xdut.xarray.xcol5.xcell15_q)={vdd} v(xdut.xarray.xcol6.xcell15_q)=0 v(xdut.xarray.xcol7.xcell15_q)={vdd}
++ v(xdut.xarray.xcol8.xcell15_q)={vdd} v(xdut.xarray.xcol9.xcell15_q)=0 v(xdut.xarray.xcol10.xcell15_q)={vdd} v(xdut.xarray.xcol11.xcell15_q)=0
++ v(xdut.xarray.xcol12.xcell15_q)=0 v(xdut.xarray.xcol13.xcell15_q)={vdd} v(xdut.xarray.xcol14.xcell15_q)=0 v(xdut.xarray.xcol15.xcell15_q)={vdd}
+.ic v(xdut.xarray.xcol0.xdummy_bottom_q)=0 v(xdut.xarray.xcol1.xdummy_bottom_q)=0 v(xdut.xarray.xcol2.xdummy_bottom_q)=0 v(xdut.xarray.xcol3.xdummy_bottom_q)=0
++ v(xdut.xarray.xcol4.xdummy_bottom_q)=0 v(xdut.xarray.xcol5.xdummy_bottom_q)=0 v(xdut.xarray.xcol6.xdummy_bottom_q)=0 v(xdut.xarray.xcol7.xdummy_bottom_q)=0
++ v(xdut.xarray.xcol8.xdummy_bottom_q)=0 v(xdut.xarray.xcol9.xdummy_bottom_q)=0 v(xdut.xarray.xcol10.xdummy_bottom_q)=0 v(xdut.xarray.xcol11.xdummy_bottom_q)=0
++ v(xdut.xarray.xcol12.xdummy_bottom_q)=0 v(xdut.xarray.xcol13.xdummy_bottom_q)=0 v(xdut.xarray.xcol14.xdummy_bottom_q)=0 v(xdut.xarray.xcol15.xdummy_bottom_q)=0
 
 .control
 save v(vdd) v(xdut.vpw) i(vsupply)

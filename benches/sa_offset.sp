@@ -1,80 +1,65 @@
-sa_offset: sense-amplifier input offset by bisection, and output hold through writes
+sa_offset: sense-amplifier input offset by bisection, on the column
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/netlist/column.spice
+.include $ROOT/netlist/pwell_load.spice
 
 * SUPPLY
+.csparam supply = {vdd}
 vsupply vdd 0 {vdd}
-vground vss 0 0
 
-* BITLINE LOAD
-* 60 fF a bitline: 16 pass-gate drains, 2 dummy drains, precharge, write driver and wire,
-* fed through 1 kOhm so the amplifier sees a bitline, not a stiff source.
-.param cbitline = 60f
-.param rbitline = 1k
+* WELL BIAS
+venable enable_drive 0 {vdd}
+renable enable_drive enable 1k
+xgenerator enable vpw vdd 0 wellbias
+xwell vpw vdd 0 pwell_load
 
-* SEARCH INSTANCE
-* Both bitlines sit at vdd - 0.1 V plus and minus half the split, set by alter in the loop.
+* COLUMN
+* Precharge off, write driver off and every wordline low, so the amplifier sees the column's
+* own bitline loads and their imbalance. Both bitlines sit at vdd - 0.1 V plus and minus half
+* the split, set by alter in the loop and fed through 1 kOhm.
 vbl bl_drive 0 dc {vdd - 0.1}
 vblb blb_drive 0 dc {vdd - 0.1}
-rbl bl_drive bl {rbitline}
-rblb blb_drive blb {rbitline}
-cbl bl 0 {cbitline}
-cblb blb 0 {cbitline}
+rbl bl_drive bl 1k
+rblb blb_drive blb 1k
+vidle idle 0 0
+vprecharge pch_drive 0 {vdd}
+rprecharge pch_drive pch_n 1k
+rwrite idle wen 1k
+rdata idle d 1k
+ridle0 idle wl0 100
+ridle1 idle wl1 100
+ridle2 idle wl2 100
+ridle3 idle wl3 100
+ridle4 idle wl4 100
+ridle5 idle wl5 100
+ridle6 idle wl6 100
+ridle7 idle wl7 100
+ridle8 idle wl8 100
+ridle9 idle wl9 100
+ridle10 idle wl10 100
+ridle11 idle wl11 100
+ridle12 idle wl12 100
+ridle13 idle wl13 100
+ridle14 idle wl14 100
+ridle15 idle wl15 100
 vsae sae_drive 0 dc 0 pwl(0 0 1n 0 1.1n {vdd})
 vren ren_drive 0 dc {vdd}
-xsaebuf sae_drive vss vss vdd vdd sae sky130_fd_sc_hd__buf_2
-xrenbuf ren_drive vss vss vdd vdd ren sky130_fd_sc_hd__buf_2
-xsa bl blb sae ren q vdd vss senseamp
-xload q vss vss vdd vdd q_n sky130_fd_sc_hd__inv_1
+xsaebuf sae_drive 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
+xrenbuf ren_drive 0 0 vdd vdd ren sky130_fd_sc_hd__buf_4
+xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n d wen sae ren q
++ bl blb vdd 0 vpw column
+xload q 0 0 vdd vdd q_n sky130_fd_sc_hd__inv_1
 
-* HOLD INSTANCE
-* Read 1, then BL at 0 V for 30 ns with REN and SAE low; read 0, then BLB at 0 V for 30 ns.
-* REN falls while SAE is high and SAE falls after it, as in a read cycle.
-vhbl hbl_drive 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.2n 0 35n 0 35.2n {vdd}
-+ 40.2n {vdd} 40.6n {vdd - 0.2} 42n {vdd - 0.2} 42.3n {vdd})
-vhblb hblb_drive 0 dc {vdd} pwl(0 {vdd} 0.2n {vdd} 0.6n {vdd - 0.2} 2n {vdd - 0.2} 2.3n {vdd}
-+ 45n {vdd} 45.2n 0 75n 0 75.2n {vdd})
-rhbl hbl_drive hbl {rbitline}
-rhblb hblb_drive hblb {rbitline}
-chbl hbl 0 {cbitline}
-chblb hblb 0 {cbitline}
-vhsae hsae_drive 0 dc 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0
-+ 41n 0 41.1n {vdd} 43n {vdd} 43.1n 0)
-vhren hren_drive 0 dc 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.5n {vdd} 1.6n 0
-+ 40n 0 40.1n {vdd} 41.5n {vdd} 41.6n 0)
-xhsaebuf hsae_drive vss vss vdd vdd hsae sky130_fd_sc_hd__buf_2
-xhrenbuf hren_drive vss vss vdd vdd hren sky130_fd_sc_hd__buf_2
-xhold hbl hblb hsae hren hq vdd vss senseamp
-xhload hq vss vss vdd vdd hq_n sky130_fd_sc_hd__inv_1
+* INITIAL STATE
+* Cells hold alternate data rather than sit at their metastable point.
+.nodeset v(xcolumn.xcell0.q)=0 v(xcolumn.xcell1.q)={vdd} v(xcolumn.xcell2.q)=0 v(xcolumn.xcell3.q)={vdd}
++ v(xcolumn.xcell4.q)=0 v(xcolumn.xcell5.q)={vdd} v(xcolumn.xcell6.q)=0 v(xcolumn.xcell7.q)={vdd}
++ v(xcolumn.xcell8.q)=0 v(xcolumn.xcell9.q)={vdd} v(xcolumn.xcell10.q)=0 v(xcolumn.xcell11.q)={vdd}
++ v(xcolumn.xcell12.q)=0 v(xcolumn.xcell13.q)={vdd} v(xcolumn.xcell14.q)=0 v(xcolumn.xcell15.q)={vdd}
++ v(xcolumn.xdummy_top.q)=0 v(xcolumn.xdummy_bottom.q)=0
 
 .control
-save v(vdd) v(q) v(xsa.sn) v(xsa.snb) v(hq) v(xhold.sn) v(xhold.snb)
-
-* HOLD CHECK
-* Each check starts from a sentinel, so a measure that did not run reads as an error.
-tran 10p 80n
-let q_read_one = -1
-let q_hold_one = -1
-let q_read_zero = -1
-let q_hold_zero = -1
-let sense_low = -1
-meas tran q_read_one find v(hq) at=4.5n
-meas tran q_hold_one find v(hq) at=38n
-meas tran q_read_zero find v(hq) at=44.5n
-meas tran q_hold_zero find v(hq) at=78n
-meas tran sense_low min v(xhold.sn) from=4.5n to=38n
-let high = 0.8 * v(vdd)[0]
-let low = 0.2 * v(vdd)[0]
-let wrong_one = (q_read_one lt high) + (q_hold_one lt high)
-let wrong_zero = (q_read_zero gt low) + (q_hold_zero gt low)
-let missing = (q_read_one lt 0) + (q_hold_one lt 0) + (q_read_zero lt 0) + (q_hold_zero lt 0)
-let hold_errors = wrong_one + wrong_zero + missing + (sense_low lt high)
-let sense_droop = 1000 * (v(vdd)[0] - sense_low)
-let common_mode = v(vdd)[0] - 0.1
-set hold = "$&hold_errors"
-set droop = "$&sense_droop"
-set common = "$&common_mode"
-destroy all
+save v(vdd) v(q) v(vpw) v(xcolumn.xsa.sn) v(xcolumn.xsa.snb)
 
 * OFFSET SEARCH
 * Loop state lives in shell variables, which outlast the plots destroyed after each run. Q is
@@ -87,6 +72,7 @@ set upper = 0.12
 set valid = 1
 set q_at_lower = -1
 set q_at_upper = -1
+set bias = -1
 let step = 0
 while step < 12
   if step eq 0
@@ -98,16 +84,16 @@ while step < 12
   if step > 1
     let split = ($lower + $upper) / 2
   end
-  let bl_level = $common + split / 2
-  let blb_level = $common - split / 2
+  let bl_level = supply - 0.1 + split / 2
+  let blb_level = supply - 0.1 - split / 2
   alter vbl dc = $&bl_level
   alter vblb dc = $&blb_level
   set tried = "$&split"
   tran 10p 8n
   let last = length(v(q)) - 1
   let top = v(vdd)[last]
-  let sn_end = v(xsa.sn)[last]
-  let snb_end = v(xsa.snb)[last]
+  let sn_end = v(xcolumn.xsa.sn)[last]
+  let snb_end = v(xcolumn.xsa.snb)[last]
   let q_end = v(q)[last]
   let resolved = abs(sn_end - snb_end) gt 0.8 * top
   let q_one = q_end gt 0.8 * top
@@ -119,6 +105,8 @@ while step < 12
   let q_one = (resolved * q_one) + (1 - resolved) * (sn_end gt snb_end)
   if step eq 0
     set q_at_lower = "$&q_one"
+    let vpw_mv = 1000 * v(vpw)[last]
+    set bias = "$&vpw_mv"
   end
   if step eq 1
     set q_at_upper = "$&q_one"
@@ -142,8 +130,7 @@ let offset = 500 * ($lower + $upper)
 if bracket
   echo "offset_mv = $&offset"
 end
-echo "hold_errors = $hold"
-echo "hold_droop_mv = $droop"
+echo "vpw_mv = $bias"
 .endc
 
 .end

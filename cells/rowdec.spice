@@ -28,13 +28,13 @@ XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn}
 XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 w={wn} l=0.15 as={0.29*wn} ad={0.29*wn} ps={2*(wn+0.29)} pd={2*(wn+0.29)}
 .ends rowdec_nor2
 
-* ROW: NAND3 of the two predecoded lines and the enable, then three inverters (fanout about 3 each)
-* onto the wordline, whose load is 32 pass gates plus the wire (about 45 fF).
+* ROW: NAND3 of the two predecoded lines and the enable, then three inverters onto the
+* wordline, whose load is 32 pass gates plus 16 columns of drawn wire (about 75 fF).
 .subckt rowdec_row PA PB EN WL VDD VSS
 Xnand PA PB EN sel_n VDD VSS rowdec_nand3 wn=1.26 wp=0.84
 Xinv1 sel_n s1 VDD VSS rowdec_inv wn=0.42 wp=0.84
 Xinv2 s1 s2_n VDD VSS rowdec_inv wn=1.0 wp=2.0
-Xinv3 s2_n WL VDD VSS rowdec_inv wn=1.5 wp=4.0
+Xinv3 s2_n WL VDD VSS rowdec_inv wn=2.0 wp=6.0
 .ends rowdec_row
 
 .subckt rowdec A0 A1 A2 A3 WLEN PCH_FAR WLD_FAR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
@@ -68,8 +68,9 @@ Xqb3 pb3_n pb3 VDD VSS rowdec_inv wn=0.65 wp=1.3
 * ROW ENABLE
 * The rows open only once the far end of the precharge line is high, so no wordline rises
 * while a precharge device still conducts.
-Xen_nand WLEN PCH_FAR en_n VDD VSS rowdec_nand2 wn=0.84 wp=0.84
-Xen_inv en_n en VDD VSS rowdec_inv wn=1.0 wp=2.0
+* en drives 17 row NAND3 gates (about 55 fF)
+Xen_nand WLEN PCH_FAR en_n VDD VSS rowdec_nand2 wn=1.26 wp=1.26
+Xen_inv en_n en VDD VSS rowdec_inv wn=2.5 wp=5.0
 
 * ROW DRIVERS
 Xrow0 pa0 pb0 en WL0 VDD VSS rowdec_row
@@ -97,7 +98,8 @@ Xrowd VDD VDD en WLD VDD VSS rowdec_row
 * PRECHARGE RELEASE
 * PCH_N is high (precharge off) while WLEN or the far end of the dummy wordline is high.
 Xpch_nor WLEN WLD_FAR pch_on VDD VSS rowdec_nor2 wn=0.65 wp=2.0
-* drives 48 precharge PMOS gates and the line (about 90 fF)
-Xpch_inv pch_on PCH_N VDD VSS rowdec_inv wn=2.0 wp=4.0
+* drives 48 precharge PMOS gates and 16 columns of drawn line (about 110 fF); its rising edge
+* releases the rows, so the PMOS is the wide one
+Xpch_inv pch_on PCH_N VDD VSS rowdec_inv wn=2.0 wp=8.0
 
 .ends rowdec

@@ -1,4 +1,5 @@
-* Junction geometry: as = ad = 0.29*W, ps = pd = 2*(W + 0.29); shared stack nodes 0.15*W
+* Junction geometry: as = ad = 0.29*W, ps = pd = 2*(W + 0.29), the stack nodes too, since each
+* stack is drawn as two contacted devices joined on li1
 .subckt wdrv BL BLB D WEN VDD VSS
 
 * DATA COMPLEMENT
@@ -8,10 +9,10 @@ XMND d_n D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42
 * PULL-DOWN STACKS
 * D = 1 pulls BLB low, D = 0 pulls BL low. 2 um stacks take 60 fF below 10% of VDD in 1 ns and
 * overpower the pass gate and pull-up of the cell being written.
-XMNBL BL d_n sbl VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.3 ad=0.58 ps=2.3 pd=4.58
-XMWBL sbl WEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.3 ps=4.58 pd=2.3
-XMNBR BLB D sbr VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.3 ad=0.58 ps=2.3 pd=4.58
-XMWBR sbr WEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.3 ps=4.58 pd=2.3
+XMNBL BL d_n sbl VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMWBL sbl WEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNBR BLB D sbr VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMWBR sbr WEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * HIGH-SIDE KEEPERS
 * Cross-coupled and long, so they hold the undriven bitline against leakage without

@@ -17,6 +17,6 @@ Xdec a_q0 a_q1 a_q2 a_q3 wl_en_b pch_far wld_far wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wld pch_n wen_b sae_b ren_b d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 pch_far wld_far VDD VSS vpw array
 
 * WELL BIAS
+* The extracted columns carry the p-well's own junctions and capacitance.
 Xbias BIAS_EN vpw VDD VSS wellbias
-Xwells vpw VDD VSS pwell_wells
 .ends dorwell_sram

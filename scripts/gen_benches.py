@@ -10,16 +10,15 @@ COLUMNS = 16
 PERIOD = 50e-9      # 20 MHz
 EDGE = 200e-12
 SOURCE_OHMS = 1000
-CLOCK_HIGH = 7e-9
-T_WL = 3.0e-9       # CLK to WLEN, above the 2.8 ns decoder budget at 1.4 V
-T_SAE = 5.5e-9
-READ_WLEN_END = 6.0e-9
-WRITE_WLEN_END = 7.0e-9
+CLOCK_HIGH = 8.5e-9
+T_WL = 4.5e-9       # CLK to WLEN: the registered address settles 2.5 ns after CLK at the slow Liberty corner
+T_SAE = 7.0e-9
+WLEN_END = 8.5e-9
 LEAST_WLEN = 2.0e-9
 RESET_TIME = 50e-9
 BIAS_OFF_TIME = 0.5e-6
 BIAS_ON_TIME = 1.0e-6
-MAX_STEP = 10e-9
+MAX_STEP = 25e-9
 WORDS = [(0xA5A5 ^ (0x1357 * i)) & 0xFFFF for i in range(ROWS)]
 EDGE_COLUMNS = (0, COLUMNS - 1)     # wire ends that bound every column's timing
 
@@ -36,7 +35,7 @@ class Cycle:
     def wlen_end(self):
         if self.wlen_width:
             return T_WL + self.wlen_width
-        return WRITE_WLEN_END if self.we else READ_WLEN_END
+        return WLEN_END
 
 
 def macro_cycles():
@@ -104,9 +103,9 @@ def schedule(cycles):
     accesses = []
     time = RESET_TIME
     for cycle in cycles:
-        # Inputs change and SAE falls with the previous falling clock edge, which comes as the
-        # wordline of a write falls. The clock is high for 7 ns only, so that the activity of a
-        # cycle comes in three bursts and the simulation takes far fewer steps.
+        # Inputs change and SAE falls with the previous cycle's falling clock edge, 8.5 ns after
+        # its rising edge, as WLEN falls. A cycle's activity then comes in three bursts (clock,
+        # WLEN, sense and cycle end), which saves simulation steps.
         change = time - PERIOD + CLOCK_HIGH
         waves["cs"].set(change, cycle.cs)
         waves["we"].set(change, cycle.we)
@@ -118,7 +117,7 @@ def schedule(cycles):
 
         if cycle.bias_step:
             for mask in masks:
-                mask.set(time - 1e-9, 0)
+                mask.set(time, 0)
             waves["bias_en"].set(time, 0)
             waves["bias_en"].set(time + BIAS_OFF_TIME, 1)
             time += BIAS_OFF_TIME + BIAS_ON_TIME
@@ -130,8 +129,12 @@ def schedule(cycles):
         waves["wlen"].set(time + T_WL, 1)
         waves["wlen"].set(time + cycle.wlen_end(), 0)
         waves["sae"].set(time + T_SAE, 1)
+        # Each mask falls with CLK and rises with WLEN, so it adds no breakpoints of its own
+        # and leaves the decoder's settling after the clock edge checked on every row.
         for row, mask in enumerate(masks):
-            mask.set(time - 1e-9, 1 if cycle.cs and cycle.address == row else 0)
+            mask.set(time, 0)
+            if cycle.cs and cycle.address == row:
+                mask.set(time + T_WL, 1)
 
         # Q holds through writes and deselected cycles, so it is also checked while the
         # wordline or the sense enable of such a cycle is high.
@@ -176,11 +179,12 @@ def initial_state():
         "* Cells, dummies and output latches start from a set state. Left to the operating point",
         "* they sit at their metastable point, which draws about 1.5 mA. A nodeset on one node of",
         "* each latch is enough to pick its state, and costs the operating point far less than .ic.",
+        "* The columns are extracted and flat, so a cell's node is xcolN.xcellR_q.",
     ]
     for c in range(COLUMNS):
         column = f"xdut.xarray.xcol{c}"
-        nodes = [f"v({column}.xcell{r}.q)={{vdd*{int(not (WORDS[r] >> c) & 1)}}}" for r in range(ROWS)]
-        nodes += [f"v({column}.{dummy}.q)=0" for dummy in ("xdummy_top", "xdummy_bottom")]
+        nodes = [f"v({column}.xcell{r}_q)={{vdd*{int(not (WORDS[r] >> c) & 1)}}}" for r in range(ROWS)]
+        nodes += [f"v({column}.{dummy}_q)=0" for dummy in ("xdummy_top", "xdummy_bottom")]
         nodes.append(f"v(q{c})=0")
         lines.append(".nodeset " + " ".join(nodes))
     return lines
@@ -193,9 +197,7 @@ def header(title):
         ".include $ROOT/build/rtl/sram_ctrl.spice",
         ".include $ROOT/netlist/column.spice",
         ".include $ROOT/netlist/array.spice",
-        ".include $ROOT/netlist/pwell_load.spice",
         ".include $ROOT/netlist/dorwell_sram.spice",
-        ".include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
         "",
         "Vdd vdd 0 {vdd}",
     ]
@@ -221,7 +223,7 @@ def q_checks(samples):
     times = [f"{t:.4e}" for t, _ in samples]
     expected = [str((word >> bit) & 1) for _, word in samples for bit in range(COLUMNS)]
     outputs = " ".join(f"q{bit}" for bit in range(COLUMNS))
-    lines = ["* Q CHECKS", "* Each level starts from a sentinel, so a measure that did not run is counted."]
+    lines = ["* Q CHECKS", "* Each level starts from a sentinel, so a measure that did not run leaves the count short."]
     lines += compose("sample_times", times, 8) + compose("expected", expected, 32)
     lines += [
         "let samples = length(sample_times)",
@@ -322,9 +324,11 @@ def macro_deck():
     timings_needed = len(plan.accesses) * len(EDGE_COLUMNS)
     lines += [
         "",
+        "* Gear integration, because the trapezoidal rule rings on the small gate nodes and needs",
+        "* several times the Newton iterations, and KLU for a matrix of about 19 000 equations.",
         "* The pattern is checked at logic levels, so the simulator's default tolerance serves",
-        "* and takes far fewer steps than the sign-off setting.",
-        ".option reltol=1e-3",
+        "* and takes half the steps of the sign-off setting.",
+        ".options klu method=gear reltol=1e-3",
         f".tran 10p {plan.stop:.4e} 0 {MAX_STEP:.1e}",
         ".control",
         "save " + " ".join(saved),

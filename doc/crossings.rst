@@ -1,0 +1,131 @@
+Crossings
+=========
+
+Each block's shortest bench ran once at the crossings of the specification's ranges, outside CI,
+with `make crossings` (scripts/crossings.py). The script adds five corners to copies of the two
+configurations in build/crossings/ and runs `signoff sim CONFIG BENCH --corner CROSSING` for
+each, with `--samples 0` for cell_mc and sa_offset (nominal devices). Its log is
+build/crossings/results.txt, which holds each command and every figure.
+
+The kit names the PMOS first, so its fs corner holds the slow NMOS and its sf corner the fast
+NMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.4 V
+     - 0 C
+     - high
+   * - fast_hot_low
+     - ff
+     - 1.4 V
+     - 70 C
+     - low
+   * - slow_n_low_r_cold
+     - fs (slow NMOS)
+     - 1.95 V
+     - 0 C
+     - low
+   * - slow_n_low_r_hot
+     - fs (slow NMOS)
+     - 1.95 V
+     - 70 C
+     - low
+   * - fast_n_high_r
+     - sf (fast NMOS)
+     - 1.4 V
+     - 70 C
+     - high
+
+A row that fixes the supply or the temperature with `at` keeps its own at every crossing: the
+well-bias rows run at 1.4 and 1.95 V and at 0 and 70 C, the access rows at 1.4 V and at 0 and
+70 C, and column_rw at 1.4 and 1.95 V. cell_mc and sa_offset with `--samples 0` run once, at
+the crossing's own supply and temperature, as does sa_hold. The two slow-NMOS crossings
+therefore give the same well-bias and access figures.
+
+Before drawing
+--------------
+
+The first run used the schematic column, before the layout existed (column_rw with
+`--schematic`), and t_WL of 3 ns in the access bench. Every block worked at every crossing.
+column_rw and sa_hold each reported one error at slow_cold, which was a fault of the benches'
+own checks: a level of -4.6 uV at 0 V was taken for the sentinel of a measure that had not run.
+The checks were mended (doc/failures.rst) and both benches passed at slow_cold when run again.
+The worst figures of that run:
+
+- well_fbb 242.5 mV and fbb_max_mismatch 253.3 mV (slow NMOS, low R, 1.95 V, 0 C)
+- read_access 5.34 ns at slow_cold, 0 C
+- cell read SNM 252.7 mV (fast_n_high_r) and write margin 531 mV (slow_cold), nominal devices
+
+On the extracted column
+-----------------------
+
+The second run used the drawn column in every bench that instantiates it, with t_WL of 4.5 ns.
+Every run ended with exit 0 and every row was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - well_fbb, mV
+     - fbb_max_mismatch, mV
+     - bias_startup, us
+     - read SNM, mV
+     - write margin, mV
+     - read_access, ns
+     - column_rw errors
+   * - slow_cold
+     - 229.8
+     - 240.9
+     - 0.31
+     - 301.1
+     - 531.2
+     - 7.66
+     - 0
+   * - fast_hot_low
+     - 176.0
+     - 187.0
+     - 0.21
+     - 288.7
+     - 565.5
+     - 6.47
+     - 0
+   * - slow_n_low_r_cold
+     - 239.8
+     - 250.6
+     - 0.23
+     - 439.9
+     - 797.4
+     - 6.92
+     - 0
+   * - slow_n_low_r_hot
+     - 239.8
+     - 250.6
+     - 0.23
+     - 419.0
+     - 789.1
+     - 6.92
+     - 0
+   * - fast_n_high_r
+     - 164.5
+     - 175.6
+     - 0.27
+     - 252.7
+     - 631.9
+     - 7.32
+     - 0
+
+The read SNM and write margin come from nominal devices at the crossing's own supply and
+temperature (cell_mc is the bitcell's schematic), so the slow-NMOS crossings at 1.95 V show wide
+margins. The bias never overshoots its settled value at any crossing. sa_hold gave no
+error anywhere, the nominal sense-amplifier offset lies within 0.4 mV of zero (the search's step),
+and the unselected wordlines peak under 1.1 mV. The highest bias, 250.6 mV with mismatch, falls
+on the slow-NMOS, low-resistance crossing at 1.95 V and 0 C, which fbb_max_mismatch also covers
+in CI at fs, 1.95 V, 0 C.
