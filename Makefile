@@ -10,7 +10,7 @@ BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl layout levels test pending signoff crossings column_rw macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted column_rw macro $(BENCHES) clean
 
 all: check
 
@@ -67,6 +67,11 @@ check: kit ctrl layout levels test signoff
 # CROSSINGS, OUTSIDE CI
 crossings: ctrl layout
 	python3 scripts/crossings.py
+
+# WHOLE MACRO AT TT AND SS, OUTSIDE CI
+# About 20 CPU-minutes a corner, run one after the other.
+macro-extracted: ctrl layout
+	bash scripts/macro_extracted.sh tt ss
 
 # ONE BENCH AT ONE CORNER
 macro: ctrl layout
