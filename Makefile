@@ -10,7 +10,7 @@ BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl layout levels test pending signoff crossings column_rw macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings datasheet column_rw macro $(BENCHES) clean
 
 all: check
 
@@ -67,6 +67,21 @@ check: kit ctrl layout levels test signoff
 # CROSSINGS, OUTSIDE CI
 crossings: ctrl layout
 	python3 scripts/crossings.py
+
+# DATASHEET, OUTSIDE CI
+# Rows and curves come from the output of `make signoff` (or SIGNOFF_RUNS= another run's
+# build/signoff) and from the runs below.
+DATASHEET_SUPPLIES := 1.4 1.6 1.8 1.95
+SIGNOFF_RUNS ?= build/signoff
+
+build/datasheet/access_vdd_%/spec/values.csv: build/rtl/sram_ctrl.spice build/gds/column.gds benches/access.sp
+	nice -n 19 signoff sim $(CONFIG) access --corner ss --at vdd=$* --at temp=0 -j 1 --out build/datasheet/access_vdd_$*
+
+build/datasheet/share/share.txt: scripts/threshold_share.py cells/wellbias.spice cells/bitcell.spice netlist/pwell_load.spice | kit
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) nice -n 19 $(PYTHON) scripts/threshold_share.py --out build/datasheet/share
+
+datasheet: $(foreach vdd,$(DATASHEET_SUPPLIES),build/datasheet/access_vdd_$(vdd)/spec/values.csv) build/datasheet/share/share.txt
+	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_RUNS) --datasheet build/datasheet --doc doc
 
 # ONE BENCH AT ONE CORNER
 macro: ctrl layout
