@@ -207,10 +207,8 @@ def plot_read_margin(samples, draws, limit, title, path):
 def plot_offset(points, limit, path):
     figure, axes = new_axes()
     values = [value for key in points for value in points[key]]
-    edges = [limit * (step / 10 - 1) for step in range(21)]
-    low = min(values + [-limit])
-    high = max(values + [limit])
-    bins = [low] + [edge for edge in edges if low < edge < high] + [high] if low < -limit or high > limit else edges
+    width = max([limit] + [abs(value) for value in values])
+    bins = [width * (step / 12 - 1) for step in range(25)]
     for index, key in enumerate(sorted(points, key=lambda key: CORNERS.index(key[0]))):
         axes.hist(points[key], bins=bins, histtype="step", linewidth=1.3, color=f"C{index}",
                   label=f"{PROCESS_NAMES[key[0]]}, {len(points[key])}")

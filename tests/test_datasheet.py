@@ -263,3 +263,25 @@ def test_read_share_garbled_fails(tmp_path):
     path.write_text(",".join(datasheet.SHARE_COLUMNS) + "\ntt,1,2,x,4,5\n")
     with pytest.raises(ValueError):
         datasheet.read_share(path)
+
+
+def test_offset_and_well_bias_curves(tmp_path):
+    for corner, offset in (("tt", 3.0), ("ff", -12.0), ("fs", 20.0)):
+        for sample in (1, 2, 3):
+            write_run(tmp_path / "sa_offset" / f"{corner}_vdd_1.4_sample_{sample}", "offset_mv", offset + sample)
+    lines = datasheet.curve_offset(tmp_path, 45, tmp_path, "a run")
+    assert "3 fixed-seed samples" in " ".join(lines) and png_size(tmp_path / "sa_offset.png") == (600, 400)
+
+    for corner, bias in (("ss", 230), ("ff", 150)):
+        for vdd in (1.4, 1.95):
+            for temp in (0, 70):
+                write_run(tmp_path / "wellbias" / f"{corner}_temp_{temp}_vdd_{vdd}", "fbb_settled_mv", bias - temp / 2)
+    write_run(tmp_path / "wellbias" / "ss_temp_0_vdd_1.4_sample_1", "fbb_max_mv", 240)
+    (tmp_path / "compensation" / "tt").mkdir(parents=True)
+    log = tmp_path / "compensation" / "tt" / "run.log"
+    log.write_text("fbb_slow_mv = 171.5\nfbb_fast_mv = 140.2\n")
+    with pytest.raises(ValueError, match="fbb_typical_mv"):
+        datasheet.curve_well_bias(tmp_path, tmp_path, "a run")
+    log.write_text("fbb_slow_mv = 171.5\nfbb_fast_mv = 140.2\nfbb_typical_mv = 157.1\n")
+    datasheet.curve_well_bias(tmp_path, tmp_path, "a run")
+    assert png_size(tmp_path / "well_bias.png") == (600, 400)
