@@ -1,0 +1,229 @@
+dorwell-sram datasheet
+======================
+
+dorwell-sram is a single-port static RAM of 16 words by 16 bits, built from 6T bitcells on the
+SKY130 1.8 V devices (nfet_01v8 and pfet_01v8), with its control logic in sky130_fd_sc_hd cells.
+It serves the retention and wake domain of a microcontroller, so it reads and writes from 1.4 to
+1.95 V over 0 to 70 C, at up to 20 MHz. Every access reads or writes a whole word, and each of the
+16 columns has its own sense amplifier, output latch and write driver.
+
+The array NMOS sit in a p-well (VPW) that a deep n-well at VDD isolates from the substrate. A
+replica-sensed generator forward-biases that p-well. Sixteen copies of the bitcell pull-down, with
+their bodies on VPW, draw current through a res_high_po load, and a source follower puts the
+resulting sense voltage on VPW. Slow NMOS draw less current, so their well gets more forward bias
+and their threshold drops. With BIAS_EN low the generator's supply is switched off and VPW is
+clamped to VSS for standby. The cells keep their data with the bias off.
+
+The macro has no self-timed path. The wordline and the sense enable follow the WLEN and SAE pins,
+which the testbench drives, and every timing figure here is the testbench's. Nothing is trimmed
+either: no fuse, register or search sets the bias or any other circuit, so every figure in this
+datasheet is untrimmed.
+
+.. figure:: column.png
+   :width: 700px
+
+   The critical column as drawn (layout/column.tcl, built into build/gds/column.gds and imaged by
+   scripts/column_png.py), on its side. From left to right: precharge, the top edge dummy, 16
+   bitcells and the bottom edge dummy inside the deep n-well and its ring, then the write driver,
+   sense amplifier and output latch on the substrate.
+
+Ports
+-----
+
+The ports are those of the top subcircuit ``dorwell_sram`` in netlist/dorwell_sram.spice. In the
+testbenches every input is driven through 1 kOhm with 200 ps edges, and every Q drives one
+sky130_fd_sc_hd__inv_1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.4 to 1.95 V. VDD also biases the deep n-well and the PMOS n-wells.
+   * - CLK
+     - in
+     - The rising edge registers CS, WE, A and D.
+   * - RST_N
+     - in
+     - Asynchronous reset of the control flops, active low.
+   * - CS
+     - in
+     - Chip select, active high. A deselected cycle fires no wordline, write driver or sense
+       amplifier, and Q holds.
+   * - WE
+     - in
+     - 1 writes D, 0 reads.
+   * - A0 to A3
+     - in
+     - Word address.
+   * - D0 to D15
+     - in
+     - Write data.
+   * - WLEN
+     - in
+     - Wordline timing. The selected wordline is high while WLEN is high, and precharge is off.
+   * - SAE
+     - in
+     - Sense enable. In a read the sense amplifiers fire on its rising edge.
+   * - BIAS_EN
+     - in
+     - 1 forward-biases the array p-well, 0 (standby) ties it to VSS.
+   * - Q0 to Q15
+     - out
+     - Read data, held by the output latches until the next read.
+
+Cycle
+-----
+
+The macro is idle with WLEN and SAE low, and the bitlines are then precharged to VDD. The rising
+CLK edge registers CS, WE, A and D. WLEN rises once the decoder has settled and turns precharge
+off, and one wordline follows once the far end of the precharge line is high. In a read, SAE fires
+the sense amplifiers, their latches take the data, and WLEN falls to end the bitline discharge. In
+a write the write drivers pull one bitline of each column low while WLEN is high, and SAE is gated
+off. Precharge returns only after the dummy wordline has fallen, so wordline and precharge never
+overlap (the project row wl_pch_overlap).
+
+The timing below is what the testbenches apply (scripts/gen_benches.py for the whole-macro bench,
+benches/access.sp for the access search). Times are from the rising CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Where it is set or measured
+   * - Clock period
+     - 50 ns (20 MHz), CLK high for 8.5 ns
+     - macro and power benches
+   * - t_WL, CLK to WLEN rising
+     - 4.5 ns
+     - every bench, and the control logic's timing constraints (logic_slack_slow)
+   * - t_SAE, CLK to SAE rising
+     - 7.0 ns in the whole-macro bench. The earliest edge that reads right is latest at ss,
+       1.4 V, 0 C, at 5.45 ns (access bench of `signoff run` at commit f186494, extracted
+       column)
+     - macro, access
+   * - Least WLEN width for a write
+     - 2.0 ns (WLEN from 4.5 to 6.5 ns)
+     - macro writes a word and its complement with it and reads the word back
+   * - WLEN falling
+     - 8.5 ns in the whole-macro bench, with SAE. The access bench lowers WLEN 1 ns after SAE
+       rises and SAE 2 ns after it rises.
+     - macro, access
+   * - BIAS_EN rising to the first access
+     - 5 us, the specification's bound on start-up. The measured start-up is the row
+       bias_startup below. The whole-macro bench accesses 1.0 us after BIAS_EN rises.
+     - wellbias, macro
+
+BIAS_EN changes only while the macro is idle. Two limits on the cycle stand in signoff/pending: the
+wordline reaches the far column about 1.5 ns after WLEN at ss, 1.4 V, 0 C (wordline_delay), and
+the sense nodes take about 1.3 ns to reset after SAE falls at ss, 0 C (senseamp_reset), which
+bounds the cycle time.
+
+Well bias
+---------
+
+The generator senses the array's own devices. Its replica is the bitcell pull-down (1.0/0.15)
+sixteen times over, with the gate fed from a res_high_po tap at 0.45 x VDD and the sources
+degenerated by 120 kOhm under a 360 kOhm load, so that the sensing gain is the resistor ratio of 3.
+The tap ratio makes the sense node nearly independent of supply. A 1/2 um follower drives VPW, a
+33 kOhm res_high_po sink takes current back out, and 4.8 pF of MIM holds the kick from the 32
+bitlines of a write. The generator draws 6 to 11 uA.
+
+The settled bias falls as the NMOS get faster and as the die warms, so the hot, fast corners,
+where the junctions leak most, get the least bias. Each run's settled bias and start-up are in the
+rows and curves below. We measured what the bias buys on its own with scripts/threshold_share.py
+(run by `make datasheet`). It simulates the bitcell pull-down (1.0/0.15, nfet_01v8) at the kit's
+fs (slow NMOS) and sf (fast NMOS) process files, 1.4 V and 27 C, once with its p-well at 0 V and
+once at the generator's settled bias on the array's p-well load at that corner. The threshold is
+read at a constant current, and the share of the slow-to-fast spread that the bias cancels is
+1 - dVT(biased) / dVT(at 0 V). The same run gives the read current of one bitcell with and
+without the bias at all five process corners.
+
+The share is small. The bias differs by tens of millivolts between the two corners, while each
+millivolt of forward bias lowers the threshold by only about a fifth of a millivolt, so most of
+the process spread remains. The bias raises the read current at every process corner, and most
+at the slow-NMOS corner.
+
+Results
+-------
+
+Every row of the specification (signoff/dorwell_sram.limits.toml and signoff/column.limits.toml)
+and the project's own rows (signoff/dorwell_sram.toml) are listed below with their limit, the
+worst figure of the run, the corner where it fell, its source and the bench that measured it. A
+source of "extracted column" means the drawn column's extraction with the decoder, generator and
+logic as schematics (the generator is not drawn), "schematic" means hand-written SPICE and the
+kit's cell netlists, and "model" the Python model. A row that the run did not reach says "not
+run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and
+the worst sigma over all corners, so their corner names both.
+
+.. include:: datasheet_rows.rst
+
+Curves
+------
+
+.. include:: datasheet_curves.rst
+
+Changes from the 65 nm original
+-------------------------------
+
+The technique is adaptive body bias as J.-S. Yuan describes it in "CMOS RF Circuit Design for
+Reliability and Variability". Section 7.1 derives how a replica transistor's current through a
+resistor sets the body voltage of a main device, and how much of a threshold shift that cancels,
+which grows with the replica's transconductance times the resistance. Section 9.2 applies an
+adaptive body bias to a 65 nm oscillator to narrow its spread under process variation. We made
+four changes to carry it into a SKY130 memory:
+
+- Deep n-well isolation. A bulk NMOS shares its body with every other NMOS on the die, so to bias
+  the array alone its NMOS sit in a p-well inside a deep n-well tied to VDD, while the periphery
+  stays in the substrate at VSS. The isolation brings its own loads. netlist/pwell_load.spice
+  carries the p-well to deep n-well capacitance and the n+ junctions of all 288 cells. The
+  vertical NPN under each n+ region at VSS is left out, because its current, estimated from the
+  kit's model, stays near 70 nA even at 400 mV of bias at ff, 70 C.
+- 1.8 V devices. Every transistor is a SKY130 1.8 V device with a 0.15 um or longer channel and
+  a threshold near 0.7 V at the current used below, and the macro must work down to 1.4 V. The
+  bias matters most where the overdrive is smallest, at 1.4 V with slow NMOS, and the tap at
+  0.45 x VDD keeps the sensed voltage nearly independent of supply over 1.4 to 1.95 V.
+- A lower forward-bias ceiling. The dissertation on bulk-driven CMOS (Section 1.1) keeps a forward
+  body bias below the turn-on of the bulk-source junction and notes latch-up as the hazard. Here
+  every n+ junction of the array conducts into the same well, and their current grows
+  exponentially with bias and temperature, so the specification caps the bias at 400 mV and the
+  generator is designed to give 100 to 250 mV, mismatch and write kicks included (well_fbb and
+  fbb_max_mismatch below, and the crossings in doc/crossings.rst).
+- Bitcell wells in place of an oscillator. The original biases one transistor of an oscillator;
+  here the biased devices are the pull-downs and pass gates of 288 bitcells, so the replica is the
+  bitcell pull-down itself, repeated sixteen times to average its mismatch. Instead of relying on
+  a large replica transconductance times resistance, the replica is degenerated so that the
+  sensing gain is a resistor ratio, and a follower with its own sink and MIM capacitor holds the
+  well against the array's junction current and the bitline kicks of a write.
+
+Open items
+----------
+
+The rows that are not met, and the work still to do, stand in signoff/pending. In short:
+
+- read_power misses on the extracted column (the figure is in the table), because the drawn sense
+  amplifier's control nodes and the bitlines swing fully on every read at 1.8 V. Two attempts are
+  recorded in doc/failures.rst, and the self-timed replica bitline is the route.
+- model_agreement and bit_failure_rate wait for the Python model, and so do the read butterfly and
+  the model's draws on the read-margin curve.
+- standby_current, a stretch row, misses, mostly through the sense-amplifier tails and row drivers
+  (standby_periphery).
+- column_function is met on the extracted column with the generator's schematic, and the
+  generator is not drawn.
+- Two drawn columns side by side put their deep n-wells too close for dnwell.3, so the array needs
+  one deep n-well and one ring around all 16 columns (array_well_tiling).
+- The full-array extracted pattern is not yet a make target.
+
+Making this datasheet
+---------------------
+
+``make datasheet`` runs the access bench at ss, 0 C at 1.4, 1.6, 1.8 and 1.95 V and the threshold
+share into build/datasheet/, then scripts/datasheet.py writes doc/datasheet_rows.rst,
+doc/datasheet_curves.rst and the curves' images from those runs and from the output of
+`signoff run` in build/signoff (``SIGNOFF_RUNS=`` points it at another run's build/signoff). The
+script fails, and says which input is missing, when a run it needs is absent or unreadable, and
+leaves that curve out.
