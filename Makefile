@@ -76,9 +76,11 @@ SIGNOFF_RUNS ?= build/signoff
 
 build/datasheet/access_vdd_%/spec/values.csv: build/rtl/sram_ctrl.spice build/gds/column.gds benches/access.sp
 	nice -n 19 signoff sim $(CONFIG) access --corner ss --at vdd=$* --at temp=0 -j 1 --out build/datasheet/access_vdd_$*
+	git rev-parse --short HEAD > build/datasheet/access_vdd_$*/commit
 
 build/datasheet/share/share.txt: scripts/threshold_share.py cells/wellbias.spice cells/bitcell.spice netlist/pwell_load.spice | kit
 	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) nice -n 19 $(PYTHON) scripts/threshold_share.py --out build/datasheet/share
+	git rev-parse --short HEAD > build/datasheet/share/commit
 
 datasheet: $(foreach vdd,$(DATASHEET_SUPPLIES),build/datasheet/access_vdd_$(vdd)/spec/values.csv) build/datasheet/share/share.txt
 	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_RUNS) --datasheet build/datasheet --doc doc
