@@ -155,8 +155,9 @@ Every row of the specification (signoff/dorwell_sram.limits.toml and signoff/col
 and the project's own rows (signoff/dorwell_sram.toml) are listed below with their limit, the
 worst figure of the run, the corner where it fell, its source and the bench that measured it. A
 source of "extracted column" means the drawn column's extraction with the decoder, generator and
-logic as schematics (the generator is not drawn), "schematic" means hand-written SPICE and the
-kit's cell netlists, and "model" the Python model. A row that the run did not reach says "not
+logic as schematics. The generator is not drawn, so signoff reports such a row as met on the
+schematic. "schematic" means hand-written SPICE and the kit's cell netlists, and "model" the
+Python model. A row that the run did not reach says "not
 run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and
 the worst sigma over all corners, so their corner names both.
 
