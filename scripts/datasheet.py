@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import re
 import statistics
 import subprocess
@@ -48,9 +49,12 @@ def read_figure(text, name):
     if len(found) != 1:
         raise ValueError(f"expected one {name} line, found {len(found)}")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise ValueError(f"{name} is not a number: {found[0]}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} is not finite: {found[0]}")
+    return value
 
 
 def bench_figures(spec, bench, figure, samples=None):
@@ -123,9 +127,12 @@ def read_csv(path, header):
         if len(row) != len(header):
             raise ValueError(f"{path}:{number}: expected {len(header)} fields, found {len(row)}")
         try:
-            values.append([float(field) for field in row])
+            numbers = [float(field) for field in row]
         except ValueError:
             raise ValueError(f"{path}:{number}: not a number in {','.join(row)}") from None
+        if not all(math.isfinite(value) for value in numbers):
+            raise ValueError(f"{path}:{number}: not finite in {','.join(row)}")
+        values.append(numbers)
     if not values:
         raise ValueError(f"{path}: no data rows")
     return values

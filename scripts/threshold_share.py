@@ -111,6 +111,8 @@ def parse_figures(log, names):
             figures[name] = float(found[0])
         except ValueError:
             raise ValueError(f"{name} is not a number: {found[0]}") from None
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"{name} is not finite: {found[0]}")
     return figures
 
 

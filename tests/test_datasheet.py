@@ -67,7 +67,8 @@ def test_read_figure():
     assert datasheet.read_figure("x\nread_snm_mv = 243.5\nread_snm_mv_other = 1\n", "read_snm_mv") == 243.5
 
 
-@pytest.mark.parametrize("text", ["", "read_snm_mv = \n", "read_snm_mv = abc\n", "read_snm_mv = 1\nread_snm_mv = 2\n"])
+@pytest.mark.parametrize("text", ["", "read_snm_mv = \n", "read_snm_mv = abc\n", "read_snm_mv = nan\n",
+                                  "read_snm_mv = 1\nread_snm_mv = 2\n"])
 def test_read_figure_garbled_fails(text):
     with pytest.raises(ValueError):
         datasheet.read_figure(text, "read_snm_mv")
@@ -157,6 +158,7 @@ def test_butterfly_curve_from_its_run(tmp_path):
     "vin_v,out_qb_v,out_q_v,model_out_q_v,model_out_qb_v\n0,1,1,1,1\n",
     "vin_v,out_q_v,out_qb_v,model_out_q_v,model_out_qb_v\n0,1,1,1\n",
     "vin_v,out_q_v,out_qb_v,model_out_q_v,model_out_qb_v\n0,1,x,1,1\n",
+    "vin_v,out_q_v,out_qb_v,model_out_q_v,model_out_qb_v\n0,1,nan,1,1\n",
     "vin_v,out_q_v,out_qb_v,model_out_q_v,model_out_qb_v\n",
     "",
 ])

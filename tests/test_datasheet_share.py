@@ -104,7 +104,7 @@ def test_parse_figures():
     assert figures == {"fbb_settled_mv": pytest.approx(185.584), "i_read_biased_ua": pytest.approx(83.1)}
 
 
-@pytest.mark.parametrize("log", ["", "fbb_settled_mv = \n", "fbb_settled_mv = nan-ish\n",
+@pytest.mark.parametrize("log", ["", "fbb_settled_mv = \n", "fbb_settled_mv = nan-ish\n", "fbb_settled_mv = nan\n",
                                  "fbb_settled_mv = 1\nfbb_settled_mv = 2\n"])
 def test_parse_figures_garbled_fails(log):
     with pytest.raises(ValueError):
