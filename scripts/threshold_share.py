@@ -178,7 +178,16 @@ wrdata {sweep_file} unbiased biased
 """
 
 
+# ngspice reads .spiceinit from its working folder. The kit's models expect the HSPICE
+# compatibility mode, as in every signoff run.
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
 def run_process(process, folder):
+    (folder / ".spiceinit").write_text(SPICEINIT)
     sweep_file = folder / f"{process}_sweep.txt"
     sweep_file.unlink(missing_ok=True)
     path = folder / f"{process}.sp"
