@@ -57,6 +57,14 @@ def read_figure(text, name):
     return value
 
 
+def run_log(folder):
+    """A deck's run.log, or a command bench's command.log."""
+    for name in ("run.log", "command.log"):
+        if (Path(folder) / name).is_file():
+            return Path(folder) / name
+    raise MissingInput(f"run log missing: {Path(folder) / 'run.log'}")
+
+
 def bench_figures(spec, bench, figure, samples=None):
     """Every run of a bench with the figure its log printed. samples: True, False or None for both."""
     folder = Path(spec) / bench
@@ -69,9 +77,7 @@ def bench_figures(spec, bench, figure, samples=None):
         run = parse_run_name(path.name)
         if samples is not None and (run["sample"] is not None) != samples:
             continue
-        log = path / "run.log"
-        if not log.is_file():
-            raise MissingInput(f"run log missing: {log}")
+        log = run_log(path)
         try:
             run["value"] = read_figure(log.read_text(errors="replace"), figure)
         except ValueError as error:
@@ -216,15 +222,15 @@ def plot_offset(points, limit, path):
     figure, axes = new_axes()
     values = [value for key in points for value in points[key]]
     width = max([limit] + [abs(value) for value in values])
-    bins = [width * (step / 12 - 1) for step in range(25)]
-    for index, key in enumerate(sorted(points, key=lambda key: CORNERS.index(key[0]))):
-        axes.hist(points[key], bins=bins, histtype="step", linewidth=1.3, color=f"C{index}",
-                  label=f"{PROCESS_NAMES[key[0]]}, {len(points[key])}")
+    bins = [width * (step / 10 - 1) for step in range(21)]
+    keys = sorted(points, key=lambda key: CORNERS.index(key[0]))
+    axes.hist([points[key] for key in keys], bins=bins, stacked=True, color=[f"C{index}" for index in range(len(keys))],
+              label=[f"{PROCESS_NAMES[key[0]]}, {len(points[key])}" for key in keys])
     for bound in (-limit, limit):
         axes.axvline(bound, color="C3", linestyle=":")
     axes.set_xlabel("sense-amplifier input offset (mV)")
-    axes.set_ylabel("samples")
-    axes.set_title("Sense-amplifier offset at 1.4 V, each corner", fontsize=10)
+    axes.set_ylabel("samples, stacked by corner")
+    axes.set_title("Sense-amplifier offset at 1.4 V", fontsize=10)
     axes.legend(fontsize=8)
     save(figure, path)
 
@@ -243,6 +249,9 @@ def plot_well_bias(runs, compensation, path):
     if compensation:
         axes.plot([CORNERS.index(corner) for corner in compensation], list(compensation.values()),
                   color="k", marker="x", linestyle="none", label="1.4 V, 27 C, nominal R")
+    values = [run["value"] for run in runs] + list(compensation.values())
+    span = max(values) - min(values) or 1.0
+    axes.set_ylim(min(values) - 0.05 * span, max(values) + 0.4 * span)     # room for the legend
     axes.set_xticks(range(len(CORNERS)), [PROCESS_NAMES[corner] for corner in CORNERS], fontsize=8)
     axes.set_ylabel("settled well bias (mV)")
     axes.set_title("Settled well bias against process corner and temperature", fontsize=10)
@@ -363,10 +372,10 @@ def limit_text(row, unit=""):
 
 
 def where_text(where):
-    """'ss temp=0 vdd=1.4' as 'ss, 1.4 V, 0 C'."""
+    """'ss temp=0 vdd=1.4, mean of 40 samples' as 'ss, 1.4 V, 0 C'."""
     if not where:
         return ""
-    corner, *settings = where.split()
+    corner, *settings = where.split(",")[0].split()
     values = dict(setting.split("=", 1) for setting in settings if "=" in setting)
     words = [corner]
     for key, unit in (("vdd", "V"), ("temp", "C")):
@@ -405,7 +414,11 @@ def spec_entry(row, run):
     line = run["table"].get(row.get("about") or row["name"]) if run else None
     if line and line["Worst"]:
         unit = f" {line['Unit']}" if line["Unit"] else ""
-        entry.update(figure=f"{line['Worst']}{unit}", where=where_text(line["Where"]),
+        where = where_text(line["Where"])
+        count = sum(1 for value in run["values"] if value["row"] == row["name"])
+        if count > 1 and line.get("Least") == line.get("Greatest"):
+            where = f"equal in all {count} runs"
+        entry.update(figure=f"{line['Worst']}{unit}", where=where,
                      source=run_source(run["spec"], bench), status=line["Status"])
     elif line:
         entry["status"] = f"{NOT_RUN}, {line['Status']}"
@@ -422,6 +435,8 @@ def goal_entry(goal, specs, run):
     figure = run["report"].get("figures", {}).get(goal["figure"]) if run and run["report"] else None
     if figure is None:
         return entry
+    if not isinstance(figure, (int, float)) or not math.isfinite(figure):
+        raise ValueError(f"report.json: figure {goal['figure']} is not a number: {figure}")
     places, sources = [], []
     for part in parts:
         line = run["table"].get(part.get("about") or part["name"])
@@ -437,7 +452,7 @@ def goal_entry(goal, specs, run):
         status = "met"
     else:
         status = ", ".join(sorted(set(states)))
-    entry.update(figure=f"{figure['value']:.5g} {unit}".strip(), where="; ".join(places),
+    entry.update(figure=f"{figure:.5g} {unit}".strip(), where="; ".join(places),
                  source=", ".join(dict.fromkeys(sources)), status=status)
     return entry
 
@@ -491,7 +506,10 @@ def spread(values):
 
 # CURVES FROM THE SIGNOFF RUN
 def curve_butterfly(spec, worst, doc, origin):
-    folder = find_run(spec, "model", worst)
+    try:
+        folder = find_run(spec, "model", worst)
+    except MissingInput as error:
+        raise MissingInput(f"butterfly.csv comes from the model bench, and there is {error}") from None
     rows = read_csv(folder / "butterfly.csv", BUTTERFLY_HEADER)
     plot_butterfly(rows, f"Read butterfly at {describe(worst)}", doc / "butterfly.png")
     return figure_rst("butterfly.png", [
@@ -540,9 +558,7 @@ def curve_well_bias(spec, doc, origin):
     folders = [path for path in (Path(spec) / "compensation").glob("*") if path.is_dir()]
     if len(folders) != 1:
         raise MissingInput(f"expected one run of compensation in {spec}, found {len(folders)}")
-    log = (folders[0] / "run.log")
-    if not log.is_file():
-        raise MissingInput(f"run log missing: {log}")
+    log = run_log(folders[0])
     text = log.read_text(errors="replace")
     for corner, name in (("ss", "slow"), ("tt", "typical"), ("ff", "fast")):
         try:
@@ -565,7 +581,7 @@ def curve_access(datasheet, limit, doc, origin):
         runs = bench_figures(spec, "access", "t_access_ns")
         if len(runs) != 1 or runs[0]["corner"] != "ss" or runs[0]["temp"] != 0:
             raise ValueError(f"{spec}: expected one access run at ss, 0 C")
-        text = (runs[0]["folder"] / "run.log").read_text(errors="replace")
+        text = run_log(runs[0]["folder"]).read_text(errors="replace")
         points[runs[0]["vdd"]] = {"t_access_ns": runs[0]["value"], "t_sae_ns": read_figure(text, "t_sae_ns")}
         source = run_source(spec, "access")
     if len(points) < 2:
@@ -623,11 +639,11 @@ def origin_of(folder, words):
     return f"{words} at {commit(tree) if tree else 'an unknown commit'} ({place})"
 
 
-def datasheet_origin(datasheet):
-    """make datasheet's runs and the commits that each run recorded."""
-    commits = sorted({path.read_text().strip() for path in Path(datasheet).glob("*/commit")} - {""})
+def datasheet_origin(datasheet, pattern="*"):
+    """make datasheet's runs and the commits that they recorded."""
+    commits = sorted({path.read_text().strip() for path in Path(datasheet).glob(f"{pattern}/commit")} - {""})
     words = f"commit {' and '.join(commits)}" if commits else "an unrecorded commit"
-    return f"`make datasheet` at {words} (build/datasheet)"
+    return f"`make datasheet` at {words} (build/{Path(datasheet).name})"
 
 
 def shown(error, signoff):
@@ -676,8 +692,9 @@ def make_curves(rows, signoff, datasheet, doc, problems):
          worst is not None),
         ("sense-amplifier offset", lambda: curve_offset(spec, limit_of(rows, "sa_offset", "max"), doc, origin), True),
         ("well bias", lambda: curve_well_bias(spec, doc, origin), True),
-        ("access time", lambda: curve_access(datasheet, limit_of(rows, "read_access", "max"), doc, local), True),
-        ("read current", lambda: curve_read_current(datasheet, doc, local), True),
+        ("access time", lambda: curve_access(datasheet, limit_of(rows, "read_access", "max"), doc,
+                                             datasheet_origin(datasheet, "access_vdd_*")), True),
+        ("read current", lambda: curve_read_current(datasheet, doc, datasheet_origin(datasheet, "share")), True),
     ]
     for name, make, possible in curves:
         if not possible:

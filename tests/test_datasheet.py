@@ -13,8 +13,8 @@ CASES = Path(__file__).resolve().parent / "cases" / "datasheet"
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Read access time | at most 8 | 7.6639 | ns | ss temp=0 vdd=1.4 | 6.3 | 7.6639 | met |
-| Read SNM mean | at least 40 | 243.1 | mV | sf temp=0 vdd=1.4 | 243.1 | 300 | met |
-| Read SNM sigma | at most 165 | 15.5 | mV | fs temp=70 vdd=1.4 | 10 | 15.5 | met |
+| Read SNM mean | at least 40 | 243.1 | mV | sf temp=0 vdd=1.4, mean of 40 samples | 243.1 | 300 | met |
+| Read SNM sigma | at most 165 | 15.5 | mV | fs temp=70 vdd=1.4, sigma of 40 samples | 10 | 15.5 | met |
 | Model agreement | -15 to 15 |  | mV |  |  |  | bench model is missing |
 """
 
@@ -217,6 +217,7 @@ def test_limit_text():
 def test_where_text():
     assert datasheet.where_text("ss temp=0.0 vdd=1.4") == "ss, 1.4 V, 0 C"
     assert datasheet.where_text("tt") == "tt"
+    assert datasheet.where_text("sf temp=0 vdd=1.4, mean of 40 samples") == "sf, 1.4 V, 0 C"
     assert datasheet.where_text("") == ""
 
 
@@ -225,7 +226,7 @@ def test_row_entries(tmp_path):
     path.write_text(TABLE)
     write_run(tmp_path / "access" / "ss_temp_0_vdd_1.4", "t_access_ns", 7.66, "* column, extracted by Magic\n")
     write_run(tmp_path / "cell_mc" / "sf_temp_0_vdd_1.4_sample_1", "read_snm_mv", 240)
-    report = {"figures": {"read_snm_m4s": {"value": 181.1}},
+    report = {"figures": {"read_snm_m4s": 181.1},
               "checks": {"goals": {"items": [{"name": "read_snm_m4s", "status": "pass"}]}}}
     run = {"spec": tmp_path, "table": datasheet.read_table(path), "values": [], "report": report}
     entries = {entry["name"]: entry for entry in datasheet.row_entries(ROWS, {"top": run})}
@@ -240,6 +241,17 @@ def test_row_entries(tmp_path):
     goal = entries["read_snm_m4s"]
     assert goal["figure"] == "181.1 mV" and goal["status"] == "met"
     assert goal["where"] == "mean at sf, 1.4 V, 0 C; sigma at fs, 1.4 V, 70 C"
+
+
+def test_equal_figures_name_no_corner(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE.replace("| 6.3 | 7.6639 |", "| 7.6639 | 7.6639 |"))
+    values = [{"row": "read_access", "where": where, "value": "7.6639", "netlist": "configured"} for where in ("tt", "ss")]
+    run = {"spec": tmp_path, "table": datasheet.read_table(path), "values": values, "report": None}
+    entry = datasheet.row_entries(ROWS[:1], {"top": run})[0]
+    assert entry["where"] == "equal in all 2 runs"
+    run["values"] = values[:1]
+    assert datasheet.row_entries(ROWS[:1], {"top": run})[0]["where"] == "ss, 1.4 V, 0 C"
 
 
 def test_row_entries_without_a_run():
@@ -280,10 +292,18 @@ def test_offset_and_well_bias_curves(tmp_path):
                 write_run(tmp_path / "wellbias" / f"{corner}_temp_{temp}_vdd_{vdd}", "fbb_settled_mv", bias - temp / 2)
     write_run(tmp_path / "wellbias" / "ss_temp_0_vdd_1.4_sample_1", "fbb_max_mv", 240)
     (tmp_path / "compensation" / "tt").mkdir(parents=True)
-    log = tmp_path / "compensation" / "tt" / "run.log"
+    log = tmp_path / "compensation" / "tt" / "command.log"
     log.write_text("fbb_slow_mv = 171.5\nfbb_fast_mv = 140.2\n")
     with pytest.raises(ValueError, match="fbb_typical_mv"):
         datasheet.curve_well_bias(tmp_path, tmp_path, "a run")
     log.write_text("fbb_slow_mv = 171.5\nfbb_fast_mv = 140.2\nfbb_typical_mv = 157.1\n")
     datasheet.curve_well_bias(tmp_path, tmp_path, "a run")
     assert png_size(tmp_path / "well_bias.png") == (600, 400)
+
+
+def test_goal_with_a_garbled_figure_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE)
+    run = {"spec": tmp_path, "table": datasheet.read_table(path), "values": [], "report": {"figures": {"read_snm_m4s": "x"}}}
+    with pytest.raises(ValueError, match="read_snm_m4s"):
+        datasheet.row_entries(ROWS, {"top": run})
