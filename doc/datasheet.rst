@@ -157,8 +157,7 @@ worst figure of the run, the corner where it fell, its source and the bench that
 source of "extracted column" means the drawn column's extraction with the decoder, generator and
 logic as schematics. The generator is not drawn, so signoff reports such a row as met on the
 schematic. "schematic" means hand-written SPICE and the kit's cell netlists, and "model" the
-Python model. A row that the run did not reach says "not
-run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and
+Python model. A row that the run did not reach says "not run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and
 the worst sigma over all corners, so their corner names both.
 
 .. include:: datasheet_rows.rst
@@ -184,19 +183,23 @@ four changes to carry it into a SKY130 memory:
   carries the p-well to deep n-well capacitance and the n+ junctions of all 288 cells. The
   vertical NPN under each n+ region at VSS is left out, because its current, estimated from the
   kit's model, stays near 70 nA even at 400 mV of bias at ff, 70 C.
-- 1.8 V devices. Every transistor is a SKY130 1.8 V device with a 0.15 um or longer channel and
-  a threshold near 0.7 V at the current used below, and the macro must work down to 1.4 V. The
-  bias matters most where the overdrive is smallest, at 1.4 V with slow NMOS, and the tap at
-  0.45 x VDD keeps the sensed voltage nearly independent of supply over 1.4 to 1.95 V.
-- A lower forward-bias ceiling. The dissertation on bulk-driven CMOS (Section 1.1) keeps a forward
-  body bias below the turn-on of the bulk-source junction and notes latch-up as the hazard. Here
-  every n+ junction of the array conducts into the same well, and their current grows
-  exponentially with bias and temperature, so the specification caps the bias at 400 mV. The
+- 1.8 V devices. Every transistor is a SKY130 1.8 V device with a channel of 0.15 um or longer.
+  The pull-down's threshold is near 0.7 V at the threshold-share run's current, while Yuan's
+  Section 9.2 takes 0.42 V as the nominal threshold of its 65 nm devices, and the macro must work
+  down to 1.4 V. The bias matters
+  most where the overdrive is smallest, at 1.4 V with slow NMOS, and the tap at 0.45 x VDD keeps
+  the sensed voltage nearly independent of supply over 1.4 to 1.95 V.
+- A lower forward-bias ceiling. The doctoral dissertation on bulk-driven CMOS mixers and RF
+  amplifiers in 65 nm CMOS (Section 1.1) notes that bulk current rises steeply as a forward body
+  bias nears the turn-on of the bulk-source junction, around 0.6 V there, and keeps its own bias
+  to half of that. Here every n+ junction of the array conducts into the same well, and their
+  current grows exponentially with bias and temperature, so the specification caps the bias at
+  400 mV. The
   settled bias stays between about 100 and 240 mV, and the highest bias with mismatch and write
   kicks is well under the cap (well_fbb and fbb_max_mismatch below, and the crossings in
   doc/crossings.rst).
-- Bitcell wells in place of an oscillator. The original biases one transistor of an oscillator;
-  here the biased devices are the pull-downs and pass gates of 288 bitcells, so the replica is the
+- Bitcell wells in place of an oscillator. The original biases one transistor of an oscillator.
+  Here the biased devices are the pull-downs and pass gates of 288 bitcells, so the replica is the
   bitcell pull-down itself, repeated sixteen times to average its mismatch. Instead of relying on
   a large replica transconductance times resistance, the replica is degenerated so that the
   sensing gain is a resistor ratio, and a follower with its own sink and MIM capacitor holds the
