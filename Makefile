@@ -10,7 +10,7 @@ BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted column_rw macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted datasheet column_rw macro $(BENCHES) clean
 
 all: check
 
@@ -72,6 +72,23 @@ crossings: ctrl layout
 # About 20 CPU-minutes a corner, run one after the other.
 macro-extracted: ctrl layout
 	bash scripts/macro_extracted.sh tt ss
+
+# DATASHEET, OUTSIDE CI
+# Rows and curves come from the output of `make signoff` (or SIGNOFF_RUNS= another run's
+# build/signoff) and from the runs below.
+DATASHEET_SUPPLIES := 1.4 1.6 1.8 1.95
+SIGNOFF_RUNS ?= build/signoff
+
+build/datasheet/access_vdd_%/spec/values.csv: build/rtl/sram_ctrl.spice build/gds/column.gds benches/access.sp
+	nice -n 19 signoff sim $(CONFIG) access --corner ss --at vdd=$* --at temp=0 -j 1 --out build/datasheet/access_vdd_$*
+	git rev-parse --short HEAD > build/datasheet/access_vdd_$*/commit
+
+build/datasheet/share/share.txt: scripts/threshold_share.py cells/wellbias.spice cells/bitcell.spice netlist/pwell_load.spice | kit
+	PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) nice -n 19 $(PYTHON) scripts/threshold_share.py --out build/datasheet/share
+	git rev-parse --short HEAD > build/datasheet/share/commit
+
+datasheet: $(foreach vdd,$(DATASHEET_SUPPLIES),build/datasheet/access_vdd_$(vdd)/spec/values.csv) build/datasheet/share/share.txt
+	$(PYTHON) scripts/datasheet.py --signoff $(SIGNOFF_RUNS) --datasheet build/datasheet --doc doc
 
 # ONE BENCH AT ONE CORNER
 macro: ctrl layout
