@@ -1,0 +1,52 @@
+"""Tables that ngspice writes with wrdata (wr_singlescale, wr_vecnames)."""
+
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def read_table(path, columns, rows):
+    """The named columns of a wrdata file, each as an array, after checking its shape and values."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path.name}: missing, ngspice did not write it")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise SimulationError(f"{path.name}: empty")
+    header = lines[0].split()
+    absent = [name for name in columns if name not in header]
+    if absent:
+        raise SimulationError(f"{path.name}: no column {', '.join(absent)} in its header")
+
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise SimulationError(f"{path.name}, line {number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            values.append([float(field) for field in fields])
+        except ValueError:
+            raise SimulationError(f"{path.name}, line {number}: not a number in '{line.strip()}'") from None
+    table = np.array(values)
+    if len(table) != rows:
+        raise SimulationError(f"{path.name}: {len(table)} rows, expected {rows}")
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path.name}: a value is not finite")
+    return {name: table[:, header.index(name)] for name in columns}
+
+
+def read_figure(log, name):
+    """The one value printed as 'name = number' in an ngspice log."""
+    found = [line.split("=", 1)[1].strip() for line in log.splitlines() if line.split("=", 1)[0].strip() == name]
+    if len(found) != 1:
+        raise SimulationError(f"expected one '{name} = ' line in the ngspice log, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise SimulationError(f"'{name} = {found[0]}' is not a number") from None
