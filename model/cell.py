@@ -135,6 +135,10 @@ def read_margin(lobe_one, lobe_zero):
     return np.maximum(0.0, np.minimum(lobe_one, lobe_zero))
 
 
+def write_margin(trip_q, trip_qb):
+    return np.minimum(trip_q, trip_qb)
+
+
 def write_trip(cell, side, node, other_curve):
     """Bitline voltage below which the side's high state is lost, V, one value a row.
 

@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.cell import diagonal_grid, margins, read_margin, transfer  # noqa: E402
+from model.cell import diagonal_grid, margins, read_margin, transfer, write_margin  # noqa: E402
 from model.failure import failure_rate  # noqa: E402
 from model.fit import FitError, fit_cell  # noqa: E402
 from model.law import thermal_voltage  # noqa: E402
@@ -209,7 +209,7 @@ def sample(cell, sigmas):
 
     estimate = failure_rate(limits, len(sigmas), NATURAL_DRAWS, DRAWS_PER_CENTRE, np.random.default_rng(DRAW_SEED))
     read = 1000 * read_margin(estimate.limits[:, 0], estimate.limits[:, 1])
-    write = 1000 * np.minimum(estimate.limits[:, 2], estimate.limits[:, 3])
+    write = 1000 * write_margin(estimate.limits[:, 2], estimate.limits[:, 3])
     return estimate, read, write
 
 
@@ -250,7 +250,7 @@ def main():
     print(f"rsnm_transistor_mv = {transistor:.3f}")
     for name, value in residuals.items():
         print(f"fit_{name}_rms = {value:.4f}")
-    print(f"wm_model_mv = {1000 * min(trip_q, trip_qb):.3f}")
+    print(f"wm_model_mv = {1000 * write_margin(trip_q, trip_qb):.3f}")
 
     # The cell in a sample run already carries the kit's draw, so drawing the model's own
     # on top of it would count mismatch twice: the failure rate comes from no-sample runs.

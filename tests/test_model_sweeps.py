@@ -1,0 +1,90 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+from model.sweeps import SimulationError, read_figure, read_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "model_sweeps"
+COLUMNS = ["v(xcell.q)", "i(vlevel_q)"]
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param mismatch_factor=1
+.temp 27
+.param vdd=1.4
+"""
+
+
+def test_good_table():
+    table = read_table(CASES / "good.txt", COLUMNS, 3)
+    assert table["i(vlevel_q)"][2] == pytest.approx(1.1601234e-05)
+
+
+@pytest.mark.parametrize("name, rows, columns, message", [
+    ("absent.txt", 3, COLUMNS, "missing"),
+    ("empty.txt", 3, COLUMNS, "empty"),
+    ("good.txt", 4, COLUMNS, "3 rows, expected 4"),
+    ("good.txt", 3, COLUMNS + ["v(vpw)"], "no column v\\(vpw\\)"),
+    ("short_row.txt", 3, COLUMNS, "line 3: 2 fields"),
+    ("not_number.txt", 3, COLUMNS, "line 3: not a number"),
+    ("not_finite.txt", 3, COLUMNS, "not finite"),
+])
+def test_bad_table_fails_clearly(name, rows, columns, message):
+    with pytest.raises(SimulationError, match=message):
+        read_table(CASES / name, columns, rows)
+
+
+def test_figure_must_be_printed_once():
+    assert read_figure("read_snm_mv = 251.6\n", "read_snm_mv") == pytest.approx(251.6)
+    with pytest.raises(SimulationError, match="found 0"):
+        read_figure("Error: no such vector\n", "read_snm_mv")
+    with pytest.raises(SimulationError, match="not a number"):
+        read_figure("read_snm_mv = $&read_snm\n", "read_snm_mv")
+
+
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.4")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return tmp_path
+
+
+def fake_ngspice(monkeypatch, returncode, stdout):
+    def run(command, **options):
+        return subprocess.CompletedProcess(command, returncode, stdout=stdout, stderr="")
+    monkeypatch.setattr(model_bench.subprocess, "run", run)
+
+
+def test_bench_stops_when_ngspice_fails(run_folder, monkeypatch):
+    fake_ngspice(monkeypatch, 1, "")
+    with pytest.raises(SystemExit, match="ngspice exited with 1"):
+        model_bench.main()
+
+
+def test_bench_stops_when_a_sweep_is_missing(run_folder, monkeypatch):
+    fake_ngspice(monkeypatch, 0, "vpw_mv = 180.0\nread_snm_mv = 290.0\n")
+    with pytest.raises(SystemExit, match="half_qb.txt: missing"):
+        model_bench.main()
+
+
+def test_bench_stops_without_the_transistor_margin(run_folder, monkeypatch):
+    fake_ngspice(monkeypatch, 0, "vpw_mv = 180.0\n")
+    with pytest.raises(SystemExit, match="read_snm_mv"):
+        model_bench.main()
+
+
+def test_deck_sweeps_the_transistor_diagonal():
+    text, reverse_low = model_bench.deck("* header", "cells.spice", 1.4, with_write=False)
+    assert text.count("dc vdiagonal -1.400 1.400 0.005") == 2
+    assert "let points = 561" in text
+    assert reverse_low == pytest.approx(0.6)
+    assert "tran 0.2n" not in text
