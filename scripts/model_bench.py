@@ -203,9 +203,10 @@ def write_butterfly(path, sweeps, cell):
 def sample(cell, sigmas):
     """The model's own Monte Carlo of the kit's threshold mismatch on the fitted cell."""
 
+    # In blocks of a thousand cells, to bound the memory of the curve grids
     def limits(draws):
-        chunks = [margins(cell.shifted(chunk * sigmas), SAMPLE_STEP) for chunk in np.array_split(draws, 1 + len(draws) // 1000)]
-        return np.vstack(chunks)
+        blocks = np.array_split(draws, 1 + len(draws) // 1000)
+        return np.vstack([margins(cell.shifted(block * sigmas), SAMPLE_STEP) for block in blocks])
 
     estimate = failure_rate(limits, len(sigmas), NATURAL_DRAWS, DRAWS_PER_CENTRE, np.random.default_rng(DRAW_SEED))
     read = 1000 * read_margin(estimate.limits[:, 0], estimate.limits[:, 1])

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.fit import Terminals, fit  # noqa: E402
+from model.fit import FitError, Terminals, fit  # noqa: E402
 from model.law import Device, thermal_voltage  # noqa: E402
 
 THERMAL = thermal_voltage(27.0)
@@ -53,3 +53,11 @@ def test_fit_weighs_each_decade_alike():
     weak = measured < 1e-7
     assert weak.sum() > 5
     np.testing.assert_allclose(terminals.current(found, THERMAL)[weak], measured[weak], rtol=1e-3)
+
+
+def test_scrambled_currents_fail():
+    gate, drain = grid(np.arange(0.0, 1.45, 0.05), np.array([0.1, 1.4]))
+    terminals = Terminals(gate, drain, np.zeros_like(gate), np.zeros_like(gate))
+    scrambled = np.random.default_rng(4).permutation(terminals.current(NMOS, THERMAL))
+    with pytest.raises(FitError, match="misses the measured currents"):
+        fit([1], [(scrambled, 0.0, [(0, terminals)])], THERMAL)
