@@ -9,7 +9,8 @@ Hasofer-Lind iteration on a finite-difference gradient,
 
 and the draws come from the mixture q(z) = sum_j c_j N(z; mu_j, I) of the natural density
 (mu_0 = 0, which also gives the margins' mean and sigma) and one density on each z_k, c_j
-being each part's share of the draws. Then
+being each part's share of the draws. The shifted draws go to each z_k in proportion to its
+first-order rate Phi(-beta_k), with a floor, so that a limit far out costs little. Then
 
     P_fail = (1/N) sum_i w_i 1[fail_i],   w(z) = phi(z) / q(z) = 1 / sum_j c_j exp(mu_j . z - |mu_j|^2 / 2)
 
@@ -20,6 +21,7 @@ w 1[fail]. The shifts only set how many draws land in the failure region.
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import log_ndtr
 
 STEP = 0.25  # finite-difference step, in sigmas
 ITERATIONS = 6
@@ -58,10 +60,17 @@ def mixture_weights(draws, centres, shares):
     return 1.0 / (np.exp(exponents) @ shares)
 
 
-def failure_rate(limits, dimension, natural, per_centre, rng):
+def shares(betas, shifted, least):
+    """Shifted draws for each failure point, in proportion to Phi(-beta), at least least each."""
+    logs = log_ndtr(-betas)
+    spare = max(shifted - least * len(betas), 0)
+    return least + np.floor(spare * np.exp(logs - np.logaddexp.reduce(logs))).astype(int)
+
+
+def failure_rate(limits, dimension, natural, shifted, rng, least=100):
     centres, betas = most_probable_points(limits, dimension)
     everything = np.vstack([np.zeros((1, dimension)), centres])
-    counts = np.array([natural] + [per_centre] * len(centres))
+    counts = np.concatenate([[natural], shares(betas, shifted, least)])
     draws = np.vstack([centre + rng.standard_normal((size, dimension)) for centre, size in zip(everything, counts)])
     values = limits(draws)
     weights = mixture_weights(draws, everything, counts / counts.sum())

@@ -9,11 +9,12 @@ With every voltage taken from the body and U_T = kT/q,
     I   = I_S (i_f - i_r) (1 + lambda |V_D - V_S|)
           / [(1 + theta (v_f + v_r) / 2) (1 + |v_f - v_r| / V_C)]
 
-V_P is zero at V_G = V_T0 and rises with the gate at the rate 1/n, n = 1 + gamma / (2
-sqrt(V_P + phi)), which falls from weak to strong inversion. m widens the subthreshold slope
-to n m U_T per e-fold of current without touching the square law above it. v_f and v_r tend to
-V_P - V_S and V_P - V_D in strong inversion and to zero in weak inversion, so theta
-(mobility) and V_C (velocity saturation) act only above threshold.
+V_P is zero at V_G = V_T0 - eta |V_D - V_S| and rises with the gate at the rate 1/n,
+n = 1 + gamma / (2 sqrt(V_P + phi)), which falls from weak to strong inversion. m widens the
+subthreshold slope to n m U_T per e-fold of current without touching the square law above
+it. v_f and v_r tend to V_P - V_S and V_P - V_D in strong inversion and to zero in weak
+inversion, so theta (mobility) and V_C (velocity saturation) act only above threshold.
+
 I is the current into the drain. Swapping drain and source swaps i_f and i_r and leaves
 every other factor alone, so I(d, s) = -I(s, d). A PMOS is the NMOS law mirrored:
 I_p(V_G, V_D, V_S, V_B) = -I_n(V_B - V_G, V_B - V_D, V_B - V_S), with V_T0 its threshold

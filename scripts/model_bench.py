@@ -31,9 +31,10 @@ REVERSE_LEVEL_STEP = 0.4  # V, storage node under the bitline sweep
 MODEL_STEP = 0.002  # V, the fitted cell's own butterfly
 SAMPLE_STEP = 0.01  # V, each drawn cell
 NATURAL_DRAWS = 2000
-DRAWS_PER_CENTRE = 500
-DRAW_SEED = 20240601
+SHIFTED_DRAWS = 2000
+DRAW_SEED = 1
 
+# The same simulator settings as signoff's own decks, so that the kit parses as in cell_mc
 SPICEINIT = """set num_threads=1
 set ngbehavior=hsa
 set ng_nomodcheck
@@ -152,7 +153,6 @@ wrdata pass_reverse_q.txt v(wl) v(bl) v(xcell.q) v(vpw) i(vbl)
 dc vblb 0 {vdd:g} {GRID_STEP} vlevel_q {reverse_low:g} {vdd:g} {REVERSE_LEVEL_STEP}
 wrdata pass_reverse_qb.txt v(wl) v(blb) v(xcell.qb) v(vpw) i(vblb)
 {write}
-rusage totcputime
 .endc
 .end
 """, reverse_low
@@ -208,7 +208,7 @@ def sample(cell, sigmas):
         blocks = np.array_split(draws, 1 + len(draws) // 1000)
         return np.vstack([margins(cell.shifted(block * sigmas), SAMPLE_STEP) for block in blocks])
 
-    estimate = failure_rate(limits, len(sigmas), NATURAL_DRAWS, DRAWS_PER_CENTRE, np.random.default_rng(DRAW_SEED))
+    estimate = failure_rate(limits, len(sigmas), NATURAL_DRAWS, SHIFTED_DRAWS, np.random.default_rng(DRAW_SEED))
     read = 1000 * read_margin(estimate.limits[:, 0], estimate.limits[:, 1])
     write = 1000 * write_margin(estimate.limits[:, 2], estimate.limits[:, 3])
     return estimate, read, write
@@ -268,6 +268,8 @@ def main():
         print(f"sigma_vt_{name}_mv = {1000 * sigma:.3f}")
 
     estimate, read, write = sample(cell, sigmas)
+    if not np.any(np.min(estimate.limits, axis=1) <= 0):
+        sys.exit("model: no drawn cell failed, so the failure rate has no estimate")
     natural = estimate.natural
     print(f"bfr = {estimate.rate:.4g}")
     print(f"bfr_error = {estimate.error:.3g}")

@@ -6,7 +6,7 @@ import pytest
 from scipy.stats import norm
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model.failure import failure_rate, mixture_weights, most_probable_points  # noqa: E402
+from model.failure import failure_rate, mixture_weights, most_probable_points, shares  # noqa: E402
 
 DIRECTION = np.array([0.5, -0.3, 0.6, 0.1, -0.4, 0.35])
 DIRECTION = DIRECTION / np.linalg.norm(DIRECTION)
@@ -52,3 +52,10 @@ def test_failure_at_zero_margin_counts():
 def test_natural_draws_alone_weigh_one():
     draws = np.random.default_rng(2).standard_normal((50, 6))
     np.testing.assert_allclose(mixture_weights(draws, np.zeros((1, 6)), np.array([1.0])), 1.0)
+
+
+def test_shifted_draws_follow_each_points_rate():
+    counts = shares(np.array([4.0, 8.0, 4.0]), 1000, 100)
+    assert counts[1] == 100
+    assert counts[0] == counts[2] == 100 + 349
+    assert counts.sum() <= 1000

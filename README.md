@@ -38,13 +38,13 @@ extracted are met on the schematic only, and the extraction stands in signoff/pe
 | bias_startup | 5 us | 0.27 us | fs, 1.4 V, 70 C | schematic | wellbias |
 | bias_overshoot | 30 mV | 0 mV | all | schematic | wellbias |
 | read_power | 200 uW | 184 uW | tt | schematic | power |
-| model_agreement | 15 mV | no model yet | all | model | model |
+| model_agreement | 15 mV | -9.8 mV, mean of 30 samples | sf, 1.4 V, 0 C | model on the schematic cell | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | | RTL in Icarus | logic_bench |
 | logic_slack_slow | 0 ns | -1.28 ns (pending) | ss, -40 C, 1.40 V Liberty | routed | logic_flow |
 | logic_slack_fast | 0 ns | 0.79 ns | ff, -40 C, 1.95 V Liberty | routed | logic_flow |
 | logic_route | 0 | 0 | | routed | logic_flow |
 | standby_current (stretch) | 1 uA | 1.47 uA (missed) | ff, 1.4 V, 70 C | schematic | standby |
-| bit_failure_rate (stretch) | 1e-6 | no model yet | all | model | model |
+| bit_failure_rate (stretch) | 1e-6 | 1.4e-61 | sf, 1.4 V, 70 C | model on the schematic cell | model |
 
 The project's own rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma
 of 30 samples: 209 mV at fs, 1.95 V, 70 C), its compensation of process (fbb_compensation: slow
@@ -53,6 +53,10 @@ fbb_compensation_high_r: 19 mV more at slow NMOS with high resistance than at tt
 of the unselected wordlines (under 1.3 mV in the access bench and under 15 mV over the
 whole-macro pattern, against 100 mV) and the break before make between wordline and precharge
 (wl_pch_overlap: a gap of 148 ps at ff to 343 ps at ss, where the row holds it at 0 ps or less).
+The read-margin model's own Monte Carlo of the kit's mismatch gives a read margin sigma of
+10.4 to 11.1 mV over the corners (model_read_sigma), and the goal model_read_sigma_ratio holds
+it within 0.75 to 1.33 of cell_mc's sigma: 0.76, against 14.65 mV at fs. doc/model.rst
+describes the model and why the ratio sits near its lower bound.
 
 The whole-macro pattern resets the macro, writes 16 words and reads them back with the bias on,
 runs deselected cycles with WE at 0 and 1 while A and D toggle, writes a word and its complement
@@ -94,6 +98,7 @@ that the rows ask for, measured with `time` while other runs shared the machine.
 | power | 1, tt only | 2.7 min |
 | standby | 1, ff only | 0.9 min |
 | compensation | 4 operating points, once | 3 s |
+| model | 32 (30 samples, and 0 and 70 C) | 4.5 to 5.5 min |
 | logic_bench | once | 1 s |
 | logic_flow | once | 4.3 min |
 
