@@ -76,20 +76,24 @@ Results
 -------
 
 All figures come from the model fitted to the schematic cell (bitcell and wellbias
-schematics, with junction areas), printed by
-``signoff sim signoff/dorwell_sram.toml model --corner C`` at each corner. The agreement
-is the mean over 30 samples at the corner's temperature. The other columns come from the
-runs with no samples at 0 and 70 C, and show the worse of the two.
+schematics, with junction areas). The agreement is the mean over 30 samples at the corner's
+temperature, printed by ``signoff sim signoff/dorwell_sram.toml model --corner C``. The
+other columns come from the runs with no samples at 0 and 70 C, printed by the same command
+with ``--samples 0``, and show the worse of the two temperatures. The nominal error is the
+model's read margin less the transistors' on the cell without mismatch, and the two trips
+are the write margins of the model and of the transistors (cell_mc's transient).
 
 ====== ========== ============= ============== ============= =============== ==========
-Corner Agreement  Nominal error Model sigma    Write margin  Transistor trip bfr
+Corner Agreement  Nominal error Model sigma    Model trip    Transistor trip bfr
 ====== ========== ============= ============== ============= =============== ==========
-tt     -5.1 mV    -8.1 mV       10.5 mV        554.8 mV      546.0 mV        2.8e-78
-ss     -7.1 mV    -8.7 mV       10.6 mV        541.4 mV      530.5 mV        5.5e-79
-ff     -1.9 mV    -5.4 mV       10.6 mV        572.9 mV      564.5 mV        2.1e-76
-sf     -9.8 mV    -7.7 mV       10.4 mV        644.8 mV      631.2 mV        1.4e-61
-fs     +0.3 mV    -2.2 mV       11.1 mV        471.8 mV      464.7 mV        2.9e-88
+tt     -5.1 mV    -8.1 mV       10.4 mV        554.8 mV      546.0 mV        2.3e-78
+ss     -7.1 mV    -8.7 mV       10.5 mV        541.4 mV      530.5 mV        5.0e-79
+ff     -1.9 mV    -5.4 mV       10.5 mV        572.9 mV      564.5 mV        2.2e-76
+sf     -9.8 mV    -7.7 mV       10.3 mV        644.8 mV      631.2 mV        1.8e-61
+fs     +0.3 mV    -2.2 mV       11.1 mV        471.8 mV      464.7 mV        2.7e-88
 ====== ========== ============= ============== ============= =============== ==========
+
+The standard error of bfr, printed as bfr_error, is 11 to 46 % of its value.
 
 The specification holds the agreement within 15 mV. The model reads up to 10 mV low, and
 the error spreads by 1.0 to 3.2 mV (sigma) over the 30 samples of a corner. Most of it comes
@@ -110,7 +114,7 @@ cell at 1.4 V.
 Model sigma against cell_mc
 ---------------------------
 
-The goal model_read_sigma_ratio holds the model's worst sigma (11.14 mV, fs, 0 C) within
+The goal model_read_sigma_ratio holds the model's worst sigma (11.12 mV, fs, 0 C) within
 0.75 to 1.33 of cell_mc's worst, which lies at fs, 70 C. There
 ``signoff sim signoff/dorwell_sram.toml cell_mc --corner fs`` gives 14.65 mV from the
 schematic, so the ratio is 0.76.
@@ -134,7 +138,7 @@ Measured with ``time`` on a shared machine, under ``nice -n 19``.
 Run                                         CPU time
 =========================================== ==============
 One sample run (ngspice 5 to 6 s)           7.0 to 7.4 s
-One run with no samples (write trip, draws) 20 s
+One run with no samples (write trip, draws) 17 to 21 s
 ``signoff sim ... model --corner C``        270 to 330 s
 =========================================== ==============
 

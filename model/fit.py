@@ -35,6 +35,7 @@ START = {
     -1: Device(threshold=1.0, gamma=0.6, phi=0.5, ideality=1.35, log_specific=-13.5, theta=5.0, saturation=0.1,
                modulation=0.2, dibl=0.015, polarity=-1),
 }
+
 # A pull-down's source sits at VSS and a pull-up's at its body, so their source-to-body
 # voltage never moves. gamma still shapes n from weak to strong inversion, but phi only
 # trades with it there and is held, which keeps these fits well conditioned.

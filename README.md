@@ -44,7 +44,7 @@ extracted are met on the schematic only, and the extraction stands in signoff/pe
 | logic_slack_fast | 0 ns | 0.79 ns | ff, -40 C, 1.95 V Liberty | routed | logic_flow |
 | logic_route | 0 | 0 | | routed | logic_flow |
 | standby_current (stretch) | 1 uA | 1.47 uA (missed) | ff, 1.4 V, 70 C | schematic | standby |
-| bit_failure_rate (stretch) | 1e-6 | 1.4e-61 | sf, 1.4 V, 70 C | model on the schematic cell | model |
+| bit_failure_rate (stretch) | 1e-6 | 1.8e-61 | sf, 1.4 V, 70 C | model on the schematic cell | model |
 
 The project's own rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma
 of 30 samples: 209 mV at fs, 1.95 V, 70 C), its compensation of process (fbb_compensation: slow
@@ -54,7 +54,7 @@ of the unselected wordlines (under 1.3 mV in the access bench and under 15 mV ov
 whole-macro pattern, against 100 mV) and the break before make between wordline and precharge
 (wl_pch_overlap: a gap of 148 ps at ff to 343 ps at ss, where the row holds it at 0 ps or less).
 The read-margin model's own Monte Carlo of the kit's mismatch gives a read margin sigma of
-10.4 to 11.1 mV over the corners (model_read_sigma), and the goal model_read_sigma_ratio holds
+10.3 to 11.1 mV over the corners (model_read_sigma), and the goal model_read_sigma_ratio holds
 it within 0.75 to 1.33 of cell_mc's sigma: 0.76, against 14.65 mV at fs. doc/model.rst
 describes the model and why the ratio sits near its lower bound.
 
