@@ -129,6 +129,31 @@ those 40 cells the six thresholds spread 0.87 to 1.21 times the kit's sigma, and
 pull-down and pass gate of side qb correlate by -0.54. The transistors' steps applied to
 these draws give 14.7 mV, which is what cell_mc prints.
 
+Planted fault in the generator
+------------------------------
+
+tests/faults/replica_load_tenth.patch draws the generator's replica load at a tenth of its
+length. CI catches it on well_fbb, and the model reads the raised bias as well. We ran
+``signoff sim signoff/dorwell_sram.toml model --corner C --samples 0`` at every corner on a
+patched copy and on the clean project. The bias at 1.4 V rises to about 290 to 305 mV at every
+corner (wellbias bench). The model's mean read margin falls by 6 to 20 mV and its mean write
+margin rises by 13 to 20 mV (0 C), so the failure rate rises at four corners. At fs the clean rate is
+bounded by the write trip, which the fault helps, and the rate falls slightly.
+
+====== =================================== ================== ==================
+Corner Model mean read margin, clean/fault bfr, clean          bfr, fault
+====== =================================== ================== ==================
+tt     277.8 / 270.4 mV (0 C)              2.3e-78            3.6e-75 (70 C)
+ss     281.3 / 275.1 mV (0 C)              5.0e-79            1.3e-78 (70 C)
+ff     274.1 / 261.4 mV (0 C)              2.2e-76            1.5e-70 (70 C)
+sf     233.4 / 213.9 mV (0 C)              1.8e-61 (70 C)     2.6e-54 (70 C)
+fs     317.0 / 309.4 mV (0 C)              2.7e-88 (70 C)     1.0e-89
+====== =================================== ================== ==================
+
+The bfr columns give the worse of 0 and 70 C, marked where it is 70 C. At sf, the worst
+corner, the read failure point moves from 16.8 to 15.7 sigma and the projected rate rises by
+seven orders.
+
 CPU time
 --------
 
