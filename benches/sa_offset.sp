@@ -65,7 +65,7 @@ save v(vdd) v(q) v(vpw) v(xcolumn.xsa.sn) v(xcolumn.xsa.snb)
 * Loop state lives in shell variables, which outlast the plots destroyed after each run. Q is
 * read at the end of each run and counts only when the sense nodes have resolved and agree
 * with it. Either end of the bracket that does not resolve voids the search. Inside the
-* bracket a split within a millivolt of the offset can leave the latch metastable after 7 ns,
+* bracket a split within a millivolt of the offset can leave the latch metastable at the end,
 * so there the sign of the sense nodes decides the step.
 set lower = -0.12
 set upper = 0.12
@@ -89,7 +89,10 @@ while step < 12
   alter vbl dc = $&bl_level
   alter vblb dc = $&blb_level
   set tried = "$&split"
-  tran 10p 8n
+  * SAE rises at 1 ns and the latch resolves within about 1 ns. 4 ns at 25 ps steps gave
+  * offsets within 0.25 mV of 8 ns at 10 ps on five samples at four corners, in a third of
+  * the time.
+  tran 25p 4n
   let last = length(v(q)) - 1
   let top = v(vdd)[last]
   let sn_end = v(xcolumn.xsa.sn)[last]

@@ -208,20 +208,24 @@ four changes to carry it into a SKY130 memory:
 Open items
 ----------
 
-The rows that are not met, and the work still to do, stand in signoff/pending. In short:
+The rows that are not met, and the findings still open, stand in signoff/pending. In short:
 
-- read_power misses on the extracted column (the figure is in the table), because the drawn sense
-  amplifier's control nodes and the bitlines swing fully on every read at 1.8 V. Two attempts are
-  recorded in doc/failures.rst, and the self-timed replica bitline is the route.
-- model_agreement and bit_failure_rate wait for the Python model, and so do the read butterfly and
-  the model's draws on the read-margin curve.
+- read_power misses on the extracted column (the figure is in the table), because the bitline,
+  one sense node and five enable nodes of each sense amplifier swing fully on every read at
+  1.8 V. Three attempts are recorded in doc/failures.rst. Decoding the enables once for all 16
+  columns came closest (210 to 220 uW in a copy of the extracted netlist) and was not kept.
 - standby_current, a stretch row, misses, mostly through the sense-amplifier tails and row drivers
   (standby_periphery).
 - column_function is met on the extracted column with the generator's schematic, and the
   generator is not drawn.
 - Two drawn columns side by side put their deep n-wells too close for dnwell.3, so the array needs
   one deep n-well and one ring around all 16 columns (array_well_tiling).
-- The full-array extracted pattern is not yet a make target.
+- The wordline reaches the far column about 1.5 ns after WLEN at ss, 1.4 V, 0 C, and the sense
+  nodes take about 1.3 ns to reset after SAE falls (wordline_delay, senseamp_reset).
+
+The bit-failure rate is projected by the model from the kit's threshold mismatch alone. Its read
+failure points lie 16 to 20 sigma out, so the rate says only that mismatch does not fail the cell
+at 1.4 V. It says nothing of defects, soft errors or a tail that the kit's Gaussian does not hold.
 
 Making this datasheet
 ---------------------

@@ -21,67 +21,96 @@ when the NMOS are slow.
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice with junction areas and
-estimated wire loads, and was printed by `signoff sim signoff/dorwell_sram.toml BENCH --corner C`
-for each corner. No column is drawn yet, so rows that the specification states with the column
-extracted are met on the schematic only, and the extraction stands in signoff/pending.
+The datasheet, doc/datasheet.rst, describes the macro, its ports and cycle, and holds every row
+with its curves. The figures below come from `signoff run` on signoff/dorwell_sram.toml and
+signoff/column.toml in the clean-clone CI run at commit @COMMIT@. "Extracted" means the drawn column
+as Magic extracts it, with its wiring capacitance, and the decoder, well-bias generator and control
+logic from their schematics. The macro, power and standby benches hold all 16 columns extracted,
+and access holds two extracted columns with the other fourteen as the column's transistors plus
+their extracted wiring on the shared lines. Since the generator is not drawn, signoff prints such
+rows as met or missed "on the schematic".
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| function_tt | 0 bit errors | 0 | tt | schematic | macro |
-| function | 0 bit errors | 0 at every corner | all | schematic | macro |
-| read_access | 8 ns | 5.17 ns | ss, 1.4 V, 0 C | schematic | access |
-| read_snm_m4s | 40 mV | 181 mV | mean at sf 0 C, sigma at fs 70 C | schematic | cell_mc |
-| write_margin_m4s | 100 mV | 352 mV | mean at fs 0 C, sigma at fs 70 C | schematic | cell_mc |
-| sa_offset | 45 mV at 3 sigma | 38.5 mV | ff, 1.4 V | schematic | sa_offset |
-| well_fbb | 400 mV | 248 mV | fs, 1.95 V, 0 C | schematic | wellbias |
-| bias_startup | 5 us | 0.27 us | fs, 1.4 V, 70 C | schematic | wellbias |
+| function_tt | 0 bit errors | 0 | tt | extracted, 16 columns | macro |
+| function | 0 bit errors | 0 at every corner | all | extracted, 16 columns | macro |
+| read_access | 8 ns | 7.66 ns | ss, 1.4 V, 0 C | extracted, 2 columns | access |
+| read_snm_m4s (goal) | 40 mV | 181.5 mV | mean at sf 0 C, sigma at fs 70 C | schematic | cell_mc |
+| write_margin_m4s (goal) | 100 mV | 351.7 mV | mean at fs 0 C, sigma at fs 70 C | schematic | cell_mc |
+| sa_offset | 45 mV at 3 sigma | 22.6 mV | ss, 1.4 V | extracted, 1 column | sa_offset |
+| well_fbb | 400 mV | 249 mV | fs, 1.95 V, 0 C | schematic | wellbias |
+| bias_startup | 5 us | 0.31 us | fs, 1.4 V, 70 C | schematic | wellbias |
 | bias_overshoot | 30 mV | 0 mV | all | schematic | wellbias |
-| read_power | 200 uW | 184 uW | tt | schematic | power |
-| model_agreement | 15 mV | -9.8 mV, mean of 30 samples | sf, 1.4 V, 0 C | model on the schematic cell | model |
+| read_power | 200 uW | 241 uW (missed, pending) | tt | extracted, 16 columns | power |
+| model_agreement | 15 mV | -9.8 mV, mean of 30 samples (-9.8 to +0.3 over the corners) | sf, 1.4 V, 0 C | model on the schematic cell | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | | RTL in Icarus | logic_bench |
-| logic_slack_slow | 0 ns | -1.28 ns (pending) | ss, -40 C, 1.40 V Liberty | routed | logic_flow |
-| logic_slack_fast | 0 ns | 0.79 ns | ff, -40 C, 1.95 V Liberty | routed | logic_flow |
+| logic_slack_slow | 0 ns | +0.32 ns | ss, -40 C, 1.40 V Liberty | routed | logic_flow |
+| logic_slack_fast | 0 ns | +1.60 ns | ff, -40 C, 1.95 V Liberty | routed | logic_flow |
 | logic_route | 0 | 0 | | routed | logic_flow |
-| standby_current (stretch) | 1 uA | 1.47 uA (missed) | ff, 1.4 V, 70 C | schematic | standby |
+| column_function | 0 bit errors | 0 at every corner, 1.4 and 1.95 V (pending: generator not drawn) | all | extracted column | column_rw |
+| standby_current (stretch) | 1 uA | 1.68 uA (missed) | ff, 1.4 V, 70 C | extracted, 16 columns | standby |
 | bit_failure_rate (stretch) | 1e-6 | 1.8e-61 | sf, 1.4 V, 70 C | model on the schematic cell | model |
 
-The project's own rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma
-of 30 samples: 209 mV at fs, 1.95 V, 70 C), its compensation of process (fbb_compensation: slow
-NMOS get 32 mV more bias than fast NMOS at 1.4 V, 27 C, nominal resistance, and
-fbb_compensation_high_r: 19 mV more at slow NMOS with high resistance than at tt) the peak
-of the unselected wordlines (under 1.3 mV in the access bench and under 15 mV over the
-whole-macro pattern, against 100 mV) and the break before make between wordline and precharge
-(wl_pch_overlap: a gap of 148 ps at ff to 343 ps at ss, where the row holds it at 0 ps or less).
-The read-margin model's own Monte Carlo of the kit's mismatch gives a read margin sigma of
-10.3 to 11.1 mV over the corners (model_read_sigma), and the goal model_read_sigma_ratio holds
-it within 0.75 to 1.33 of cell_mc's sigma: 0.76, against 14.65 mV at fs. doc/model.rst
-describes the model and why the ratio sits near its lower bound.
+The project's own rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma of
+30 samples: 260 mV at fs, 1.95 V, 0 C), its compensation of process (fbb_compensation: slow NMOS get 31.9 mV more bias
+than fast NMOS at 1.4 V, 27 C, and fbb_compensation_high_r: 19.5 mV more at slow NMOS with high
+resistance than at tt), the peaks of the unselected wordlines (under 1.1 mV in the access bench and
+under 13.5 mV over the whole-macro pattern, against 100 mV), the break before make between wordline
+and precharge (wl_pch_overlap: a gap of 227 ps (ff) or more), the output latch's hold while a bitline
+sits at 0 V (sa_hold: 0 errors) and the model's own sampled sigma of the read margin
+(model_read_sigma: 10.1 to 11.1 mV over the corners, no sample runs). The goal model_read_sigma_ratio holds that sigma within 0.75 to 1.33
+of cell_mc's sigma, and gives 0.76 (11.1 mV against 14.65 mV at fs). doc/model.rst explains why it sits near its lower bound.
+The goals read_snm_m4s (181.5 mV against 40 mV) and write_margin_m4s (351.7 mV against 100 mV)
+combine the worst mean and the worst sigma over all corners.
 
-The whole-macro pattern resets the macro, writes 16 words and reads them back with the bias on,
-runs deselected cycles with WE at 0 and 1 while A and D toggle, writes a word and its complement
-with the least WLEN width of 2 ns and reads it, turns the bias off and on with the clock stopped
-and reads every word again. Q is checked after every read and also during writes and
-deselected cycles, where it must hold. It ran with no bit error at all five corners.
+The drawn column (layout/column.tcl, `make layout`) measures 10.0 by 173.1 um (1,731 um2). It
+passes DRC in KLayout and Magic and matches its schematic in netgen, and its column_rw bench writes
+and reads one cell with no bit error at every corner and at 1.4 and 1.95 V. That row stands open in
+signoff/pending only because the generator that biases the column's p-well is not drawn.
 
-The well bias opposes a process shift. Its settled value at 1.4 V, 27 C is 172 mV with slow
-NMOS, 157 mV at typical and 140 mV with fast NMOS (compensation bench), and over the corners it
-falls from 0 C to 70 C by about 40 mV, so the hot corners, where the junctions leak most, get
-the least bias.
+read_power misses on the extracted column. Three attempts are recorded in doc/failures.rst, and
+the row stays in signoff/pending with its best figure. The stretch rows print their figures and
+gate nothing.
+
+The crossings of the specification's ranges are in doc/crossings.rst (`make crossings`, outside
+CI). `make macro-extracted` runs the whole macro with all 16 columns extracted at tt and ss, which
+CI's macro bench also does at every corner. Its run at commit a31f04b gave 0 bit errors at both
+corners, a wordline-to-precharge gap of 277 ps at tt and 541 ps at ss, and unselected wordlines
+under 10.4 mV, in about 19 CPU-minutes a corner on a shared machine.
+
+## Planted faults
+
+Each is a patch that signoff applies to a copy of the project, and each must turn a passing item
+into a failing one. All four were caught in the CI run above.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/follower_gate_grounded.patch | the well-bias follower's gate on VSS | bias_startup |
+| tests/faults/replica_load_tenth.patch | the generator's replica load drawn at a tenth of its length, which lifts the bias to 548 to 563 mV at 1.95 V, 0 C | well_fbb |
+| tests/faults/sense_enable_ungated.patch | the sense enable not gated by chip select | logic_bench |
+| tests/faults/vpw_taps_on_vss.patch | the column's p-well taps drawn on VSS (signoff/column.toml) | lvs |
+
+The replica-load fault also moves the model. At sf, the worst corner, the model's mean read margin
+falls from 233 to 214 mV at 0 C and the projected bit-failure rate rises from 1.8e-61 to 2.6e-54
+(`signoff sim signoff/dorwell_sram.toml model --corner sf --samples 0` on a patched copy;
+doc/model.rst lists every corner).
 
 ## Tools
 
 The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last
 line is SIGNOFF PASS is signed off. It also needs ngspice, Yosys with read_slang, Icarus Verilog,
-OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, and the sky130A kit under PDK_ROOT.
+OpenROAD with OpenROAD-flow-scripts under FLOW_HOME, Magic, netgen and KLayout, and the sky130A
+kit under PDK_ROOT. The model and the datasheet script use NumPy, SciPy and Matplotlib.
 
 ## Set-up and test
 
-    python3 -m venv .venv && .venv/bin/python -m pip install pytest numpy scipy
+    python3 -m venv .venv && .venv/bin/python -m pip install pytest numpy scipy matplotlib
     make check
 
 `make macro` builds the logic and runs the whole-macro pattern at tt, and `make BENCH CORNER=c`
-runs one bench at one corner.
+runs one bench at one corner. `make datasheet` runs the access bench over the supply range and
+the threshold-share run, then regenerates the datasheet's rows and curves from the latest
+`make signoff` (or from another run's build/signoff, given as SIGNOFF_RUNS=).
 
 ## CPU time
 
