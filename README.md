@@ -23,7 +23,7 @@ when the NMOS are slow.
 
 The datasheet, doc/datasheet.rst, describes the macro, its ports and cycle, and holds every row
 with its curves. The figures below come from `signoff run` on signoff/dorwell_sram.toml and
-signoff/column.toml in the clean-clone CI run at commit @COMMIT@. "Extracted" means the drawn column
+signoff/column.toml in the clean-clone CI run at commit 3d05794. "Extracted" means the drawn column
 as Magic extracts it, with its wiring capacitance, and the decoder, well-bias generator and control
 logic from their schematics. The macro, power and standby benches hold all 16 columns extracted,
 and access holds two extracted columns with the other fourteen as the column's transistors plus
@@ -114,22 +114,28 @@ the threshold-share run, then regenerates the datasheet's rows and curves from t
 
 ## CPU time
 
-User CPU time of one `signoff sim` of each bench at one corner, with every at-point and sample
-that the rows ask for, measured with `time` while other runs shared the machine.
+CPU time of each bench in the clean-clone CI run at commit 3d05794, summed over its runs from
+each run folder's start to its log's last write (one ngspice process on one core a run, eight at
+a time, no other work on the machine).
 
-| Bench | Runs at one corner | CPU time |
+| Bench | Runs in the check | CPU time |
 |---|---|---|
-| macro | 1 | 14.5 to 17.7 min |
-| cell_mc | 80 (40 samples at 0 and 70 C) | 4.0 min |
-| sa_offset | 30 samples | 5.0 min |
-| access | 2 (0 and 70 C) | 2.5 min |
-| wellbias | 4, and 60 samples at sf, fs and ss | 4 s, and 53 s for 30 samples at two points |
-| power | 1, tt only | 2.7 min |
-| standby | 1, ff only | 0.9 min |
+| macro | 5 (every corner) | 94.3 min (19 min a corner) |
+| sa_offset | 150 (30 samples at every corner) | 36.3 min |
+| cell_mc | 400 (40 samples, every corner, 0 and 70 C) | 35.4 min |
+| access | 10 (every corner, 0 and 70 C) | 34.0 min |
+| model | 160 (30 samples at every corner, and 10 runs with no samples) | 26.8 min |
+| wellbias | 380 (20 points and 360 mismatch samples) | 11.2 min |
+| column_rw (signoff/column.toml) | 10 | 6.1 min |
+| power | 1, tt only | 5.5 min |
+| standby | 1, ff only | 3.0 min |
+| sa_hold | 5 | 2.9 min |
+| logic_flow | once | 2.1 min |
 | compensation | 4 operating points, once | 3 s |
-| model | 32 (30 samples, and 0 and 70 C) | 4.5 to 5.5 min |
-| logic_bench | once | 1 s |
-| logic_flow | once | 4.3 min |
+| logic_bench | once | under 1 s |
 
-The whole of `make check` on a clean clone, `signoff run` included, took 24 minutes on 8 cores
-(156 minutes of CPU), and ended SIGNOFF OPEN with the rows in signoff/pending.
+The whole of `make check` on that clean clone, `signoff run` on both configurations and the four
+faults included, took 34 minutes on 8 cores and 257 minutes of CPU (user and system), and ended
+SIGNOFF OPEN with the rows in signoff/pending. That is over the 200 CPU-minutes that keep the
+check within CI's 120 minutes on a 2-core machine. The offset search was cut from 148 to 36
+CPU-minutes before this run (doc/failures.rst), and the budget stands open in signoff/pending.
