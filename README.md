@@ -52,16 +52,17 @@ rows as met or missed "on the schematic".
 | bit_failure_rate (stretch) | 1e-6 | 1.8e-61 | sf, 1.4 V, 70 C | model on the schematic cell | model |
 
 The project's own rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma of
-30 samples: 260 mV at fs, 1.95 V, 0 C), its compensation of process (fbb_compensation: slow NMOS get 31.9 mV more bias
-than fast NMOS at 1.4 V, 27 C, and fbb_compensation_high_r: 19.5 mV more at slow NMOS with high
-resistance than at tt), the peaks of the unselected wordlines (under 1.1 mV in the access bench and
-under 13.5 mV over the whole-macro pattern, against 100 mV), the break before make between wordline
-and precharge (wl_pch_overlap: a gap of 227 ps (ff) or more), the output latch's hold while a bitline
-sits at 0 V (sa_hold: 0 errors) and the model's own sampled sigma of the read margin
-(model_read_sigma: 10.1 to 11.1 mV over the corners, no sample runs). The goal model_read_sigma_ratio holds that sigma within 0.75 to 1.33
-of cell_mc's sigma, and gives 0.76 (11.1 mV against 14.65 mV at fs). doc/model.rst explains why it sits near its lower bound.
-The goals read_snm_m4s (181.5 mV against 40 mV) and write_margin_m4s (351.7 mV against 100 mV)
-combine the worst mean and the worst sigma over all corners.
+30 samples: 260 mV at fs, 1.95 V, 0 C), its compensation of process (fbb_compensation: slow NMOS
+get 31.9 mV more bias than fast NMOS at 1.4 V, 27 C, and fbb_compensation_high_r: 19.5 mV more at
+slow NMOS with high resistance than at tt), the peaks of the unselected wordlines (under 1.1 mV in
+the access bench and under 13.5 mV over the whole-macro pattern, against 100 mV), the break before
+make between wordline and precharge (wl_pch_overlap: a gap of 227 ps (ff) or more), the output
+latch's hold while a bitline sits at 0 V (sa_hold: 0 errors) and the model's own sampled sigma of
+the read margin (model_read_sigma: 10.1 to 11.1 mV over the corners, no sample runs). The goal
+model_read_sigma_ratio holds that sigma within 0.75 to 1.33 of cell_mc's sigma, and gives 0.76
+(11.1 mV against 14.65 mV at fs). doc/model.rst explains why it sits near its lower bound. The
+goals read_snm_m4s (181.5 mV against 40 mV) and write_margin_m4s (351.7 mV against 100 mV) combine
+the worst mean and the worst sigma over all corners.
 
 The drawn column (layout/column.tcl, `make layout`) measures 10.0 by 173.1 um (1,731 um2). It
 passes DRC in KLayout and Magic and matches its schematic in netgen, and its column_rw bench writes
@@ -91,9 +92,9 @@ into a failing one. All four were caught in the CI run above.
 | tests/faults/vpw_taps_on_vss.patch | the column's p-well taps drawn on VSS (signoff/column.toml) | lvs |
 
 The replica-load fault also moves the model. At sf, the worst corner, the model's mean read margin
-falls from 233 to 214 mV at 0 C and the projected bit-failure rate rises from 1.8e-61 to 2.6e-54
-(`signoff sim signoff/dorwell_sram.toml model --corner sf --samples 0` on a patched copy;
-doc/model.rst lists every corner).
+falls from 233 to 214 mV at 0 C and the projected bit-failure rate, the worse of 0 and 70 C, rises
+from 1.8e-61 to 2.6e-54 (`signoff sim signoff/dorwell_sram.toml model --corner sf --samples 0` on a
+patched copy; doc/model.rst lists every corner).
 
 ## Tools
 
