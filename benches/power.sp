@@ -3,6 +3,7 @@ power: read power at 20 MHz, alternate words of complementary data
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/array.spice
+.include $ROOT/netlist/sense_enable.spice
 .include $ROOT/netlist/dorwell_sram.spice
 
 * SUPPLIES

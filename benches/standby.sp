@@ -3,6 +3,7 @@ standby: supply current with the bias off, the clock stopped and the inputs stat
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/array.spice
+.include $ROOT/netlist/sense_enable.spice
 .include $ROOT/netlist/dorwell_sram.spice
 
 * SUPPLIES

@@ -197,6 +197,7 @@ def header(title):
         ".include $ROOT/build/rtl/sram_ctrl.spice",
         ".include $ROOT/netlist/column.spice",
         ".include $ROOT/netlist/array.spice",
+        ".include $ROOT/netlist/sense_enable.spice",
         ".include $ROOT/netlist/dorwell_sram.spice",
         "",
         "Vdd vdd 0 {vdd}",
