@@ -25,14 +25,12 @@ Half-cell curves           q, then qb, WL and both bitlines at VDD the other nod
 Pull-downs and pull-ups    q and qb, WL low                        both forcing currents, supply  50 mV by 50 mV
 Pass gates, wordline swept q and qb on one level, bitlines at VDD  BL and BLB currents            50 mV by 0.2 V
 Pass gates, bitline swept  q and qb at 0.6, 1.0 and 1.4 V, WL high BL or BLB current              50 mV
-Write trip                 cell_mc's bitline ramps                 bitline at the q = qb crossing no-sample runs only
+Write trip                 cell_mc's bitline ramps                 bitline at the q = qb crossing read in no-sample runs
 ========================== ======================================= ============================== ======================
 
-The butterfly is the one of cell_mc, with its diagonal forcing, 5 mV grid and smaller lobe.
-It stops at d = VDD instead of 2 V. Beyond that point qb cannot exceed VDD and q cannot fall
-below 0, so the gap is at most VDD - d and no square fits, and the figure does not change.
-For the same seed the bench prints the same read margin as cell_mc (fs, 70 C, samples 1 to
-5, equal in every printed digit).
+The butterfly and the write trip are those of cell_mc, since both benches include the one
+file benches/cell_margins.ctl. For the same seed the bench prints the same read margin as
+cell_mc (fs, 70 C, samples 1 to 5, equal in every printed digit).
 
 Model
 -----

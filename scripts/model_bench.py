@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.cell import diagonal_grid, margins, read_margin, transfer, write_margin  # noqa: E402
+from model.cell import margins, read_margin, transfer, write_margin  # noqa: E402
 from model.failure import failure_rate  # noqa: E402
 from model.fit import FitError, fit_cell  # noqa: E402
 from model.law import thermal_voltage  # noqa: E402
@@ -45,20 +45,8 @@ def sweep_points(start, stop, step):
     return int(round((stop - start) / step)) + 1
 
 
-def deck(header, netlist, vdd, with_write):
-    reach = diagonal_grid(vdd)[-1]
+def deck(header, netlist, vdd):
     reverse_low = vdd - REVERSE_LEVEL_STEP * int(round((vdd - 0.5) / REVERSE_LEVEL_STEP))
-    write = """
-* WRITE TRIP
-alter rlevel_q resistance=1e12
-alter rtie resistance=1e12
-alter vwordline dc={vdd}
-tran 0.2n 500n 0 0.2n
-meas tran trip_zero find v(bl) when v(xcell.q)=v(xcell.qb) td=60n
-meas tran trip_one find v(blb) when v(xcell.q)=v(xcell.qb) td=300n
-let write_margin = 1000 * (trip_zero * (trip_zero le trip_one) + trip_one * (trip_one lt trip_zero))
-echo "write_margin_transistor_mv = $&write_margin"
-""".replace("{vdd}", f"{vdd:g}") if with_write else ""
     return f"""* model bench: read butterfly and the six devices of one cell
 {header}
 .include {netlist}
@@ -105,27 +93,9 @@ op
 let vpw_start = 1000 * v(vpw)
 echo "vpw_mv = $&vpw_start"
 
-* BUTTERFLY
-* As in the cell_mc bench, on its 5 mV diagonal grid. Past |d| = VDD no square fits
-* between the curves, so the sweep stops there.
-alter rforce_q resistance=1e-3
-dc vdiagonal {-reach:.3f} {reach:.3f} 0.005
-let sum_q_forced = v(xcell.q) + v(xcell.qb)
-let diag = v(diagonal)
-alter rforce_q resistance=1e12
-alter rforce_qb resistance=1e-3
-dc vdiagonal {-reach:.3f} {reach:.3f} 0.005
-let sum_qb_forced = v(xcell.q) + v(xcell.qb)
-alter rforce_qb resistance=1e12
-let points = {sweep_points(-reach, reach, 0.005)}
-let complete = (length(dc1.sum_q_forced) eq points) * (length(sum_qb_forced) eq points)
-let gap = (dc1.sum_q_forced - sum_qb_forced) / 2
-let lobe_one = vecmax(gap * (dc1.diag gt 0))
-let lobe_zero = vecmax(-gap * (dc1.diag lt 0))
-let read_snm = 1000 * (lobe_one * (lobe_one le lobe_zero) + lobe_zero * (lobe_zero lt lobe_one))
-if complete
-  echo "read_snm_mv = $&read_snm"
-end
+* BUTTERFLY AND WRITE TRIP
+* Sample runs do not read the write trip but run it, to keep cell_mc's text whole.
+.include {ROOT}/benches/cell_margins.ctl
 
 * HALF-CELL TRANSFER CURVES
 alter rlevel_q resistance=1e-3
@@ -152,7 +122,6 @@ dc vbl 0 {vdd:g} {GRID_STEP} vlevel_q {reverse_low:g} {vdd:g} {REVERSE_LEVEL_STE
 wrdata pass_reverse_q.txt v(wl) v(bl) v(xcell.q) v(vpw) i(vbl)
 dc vblb 0 {vdd:g} {GRID_STEP} vlevel_q {reverse_low:g} {vdd:g} {REVERSE_LEVEL_STEP}
 wrdata pass_reverse_qb.txt v(wl) v(blb) v(xcell.qb) v(vpw) i(vblb)
-{write}
 .endc
 .end
 """, reverse_low
@@ -226,7 +195,7 @@ def main():
 
     try:
         drawn_in_run = header_switch(header)
-        text, reverse_low = deck(header, netlist, vdd, with_write=not drawn_in_run)
+        text, reverse_low = deck(header, netlist, vdd)
         (folder / "model.sp").write_text(text)
         (folder / ".spiceinit").write_text(SPICEINIT)
         run = subprocess.run(["ngspice", "-b", "model.sp"], capture_output=True, text=True, cwd=folder)
@@ -259,7 +228,7 @@ def main():
         return
     try:
         sigmas = cell_sigmas(kit_folder(os.environ["PDK_ROOT"]), header_parameter(header, "mismatch_factor", 1.0))
-        print(f"write_margin_transistor_mv = {read_figure(log, 'write_margin_transistor_mv'):.3f}")
+        print(f"write_margin_transistor_mv = {read_figure(log, 'write_margin_mv'):.3f}")
     except KeyError:
         sys.exit("model: PDK_ROOT is not set, so the kit's mismatch cannot be read")
     except (KitError, SimulationError) as error:

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,9 +9,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
+from model.cell import DIAGONAL_STEP, diagonal_grid  # noqa: E402
 from model.sweeps import SimulationError, read_figure, read_table  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model_sweeps"
+FRAGMENT = ROOT / "benches" / "cell_margins.ctl"
 COLUMNS = ["v(xcell.q)", "i(vlevel_q)"]
 HEADER = """* tt
 .param MC_MM_SWITCH=0
@@ -82,9 +85,18 @@ def test_bench_stops_without_the_transistor_margin(run_folder, monkeypatch):
         model_bench.main()
 
 
-def test_deck_sweeps_the_transistor_diagonal():
-    text, reverse_low = model_bench.deck("* header", "cells.spice", 1.4, with_write=False)
-    assert text.count("dc vdiagonal -1.400 1.400 0.005") == 2
-    assert "let points = 561" in text
+def test_deck_measures_margins_as_cell_mc():
+    text, reverse_low = model_bench.deck("* header", "cells.spice", 1.4)
+    assert text.count(f".include {ROOT}/benches/cell_margins.ctl") == 1
+    assert ".include $ROOT/benches/cell_margins.ctl" in (ROOT / "benches" / "cell_mc.sp").read_text()
+    assert "dc vdiagonal" not in text and "tran " not in text
     assert reverse_low == pytest.approx(0.6)
-    assert "tran 0.2n" not in text
+
+
+def test_fragment_sweeps_the_model_diagonal():
+    sweeps = re.findall(r"^dc vdiagonal (\S+) (\S+) (\S+)$", FRAGMENT.read_text(), re.M)
+    assert len(sweeps) == 2
+    # 1.95 V is the highest supply of any row
+    for start, stop, step in sweeps:
+        assert float(step) == pytest.approx(DIAGONAL_STEP)
+        assert float(start) <= diagonal_grid(1.95)[0] and float(stop) >= diagonal_grid(1.95)[-1]
