@@ -1,8 +1,17 @@
-"""Tables that ngspice writes with wrdata (wr_singlescale, wr_vecnames)."""
+"""Tables and figures that ngspice writes, and the settings that it runs under."""
 
+import math
 from pathlib import Path
 
 import numpy as np
+
+
+# Each command bench writes this into its run folder as .spiceinit, which ngspice reads in place
+# of signoff's own (SPICE_USERINIT_DIR). The kit's models need hsa to parse as in signoff's decks.
+SPICEINIT = """set num_threads=1
+set ngbehavior=hsa
+set ng_nomodcheck
+"""
 
 
 class SimulationError(RuntimeError):
@@ -47,6 +56,9 @@ def read_figure(log, name):
     if len(found) != 1:
         raise SimulationError(f"expected one '{name} = ' line in the ngspice log, found {len(found)}")
     try:
-        return float(found[0])
+        value = float(found[0])
     except ValueError:
         raise SimulationError(f"'{name} = {found[0]}' is not a number") from None
+    if not math.isfinite(value):
+        raise SimulationError(f"'{name} = {found[0]}' is not finite")
+    return value

@@ -2,12 +2,15 @@
 """Settled well bias at slow and fast NMOS, at equal supply, temperature and resistance."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.sweeps import SPICEINIT, SimulationError, read_figure  # noqa: E402
+
 SUPPLY = 1.4
 TEMPERATURE = 27
 CASES = {
@@ -41,14 +44,6 @@ def swap_header(header, process, resistor):
     return "\n".join(lines) + "\n"
 
 
-def parse_settled(log):
-    """The one fbb_settled_mv that a run printed."""
-    found = re.findall(r"^fbb_settled_mv = (\S+)\s*$", log, re.M)
-    if len(found) != 1:
-        raise ValueError(f"expected one fbb_settled_mv line, found {len(found)}")
-    return float(found[0])
-
-
 def differences(settled):
     return {
         "comp_slow_fast_mv": settled["slow"] - settled["fast"],
@@ -67,7 +62,6 @@ venable enable 0 {SUPPLY}
 xgenerator enable vpw vdd_generator 0 wellbias
 xwell vpw vdd 0 pwell_load
 .control
-set num_threads=1
 op
 let fbb = v(vpw) * 1000
 echo "fbb_settled_mv = $&fbb"
@@ -80,6 +74,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
     folder = Path(os.environ["SIGNOFF_DIR"])
+    (folder / ".spiceinit").write_text(SPICEINIT)
     settled = {}
     for name, (process, resistor) in CASES.items():
         path = folder / f"{name}.sp"
@@ -88,7 +83,10 @@ def main():
         (folder / f"{name}.log").write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             sys.exit(f"compensation: ngspice failed at {process}, {resistor} resistance")
-        settled[name] = parse_settled(run.stdout)
+        try:
+            settled[name] = read_figure(run.stdout, "fbb_settled_mv")
+        except SimulationError as error:
+            sys.exit(f"compensation: {error}, see {name}.log")
         print(f"fbb_{name}_mv = {settled[name]:.2f}")
     for figure, value in differences(settled).items():
         print(f"{figure} = {value:.2f}")

@@ -12,6 +12,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.sweeps import SimulationError, read_figure  # noqa: E402
+
 CORNERS = ["tt", "ss", "ff", "sf", "fs"]
 PROCESS_NAMES = {"tt": "tt", "ss": "ss", "ff": "ff", "sf": "sf (fast NMOS)", "fs": "fs (slow NMOS)"}
 BUTTERFLY_HEADER = ["vin_v", "out_q_v", "out_qb_v", "model_out_q_v", "model_out_qb_v"]
@@ -43,20 +47,6 @@ def parse_run_name(name):
     return run
 
 
-def read_figure(text, name):
-    """The one 'name = number' line of a run log."""
-    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
-    if len(found) != 1:
-        raise ValueError(f"expected one {name} line, found {len(found)}")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise ValueError(f"{name} is not a number: {found[0]}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{name} is not finite: {found[0]}")
-    return value
-
-
 def run_log(folder):
     """A deck's run.log, or a command bench's command.log."""
     for name in ("run.log", "command.log"):
@@ -80,7 +70,7 @@ def bench_figures(spec, bench, figure, samples=None):
         log = run_log(path)
         try:
             run["value"] = read_figure(log.read_text(errors="replace"), figure)
-        except ValueError as error:
+        except SimulationError as error:
             raise ValueError(f"{log}: {error}") from None
         run["folder"] = path
         runs.append(run)
@@ -563,7 +553,7 @@ def curve_well_bias(spec, doc, origin):
     for corner, name in (("ss", "slow"), ("tt", "typical"), ("ff", "fast")):
         try:
             compensation[corner] = read_figure(text, f"fbb_{name}_mv")
-        except ValueError as error:
+        except SimulationError as error:
             raise ValueError(f"{log}: {error}") from None
     plot_well_bias(runs, compensation, doc / "well_bias.png")
     return figure_rst("well_bias.png", [
@@ -702,7 +692,7 @@ def make_curves(rows, signoff, datasheet, doc, problems):
             continue
         try:
             lines += make()
-        except (MissingInput, ValueError) as error:
+        except (MissingInput, SimulationError, ValueError) as error:
             problems.append(f"{name}: {error}")
             lines += [f"The {name} curve was not made: {shown(error, signoff)}.", ""]
     for image in doc.glob("*.png"):

@@ -22,7 +22,7 @@ from model.failure import failure_rate  # noqa: E402
 from model.fit import FitError, fit_cell  # noqa: E402
 from model.law import thermal_voltage  # noqa: E402
 from model.mismatch import DEVICES, KitError, cell_sigmas, kit_folder  # noqa: E402
-from model.sweeps import SimulationError, read_figure, read_table  # noqa: E402
+from model.sweeps import SPICEINIT, SimulationError, read_figure, read_table  # noqa: E402
 
 CURVE_STEP = 0.02  # V, half-cell transfer curves
 GRID_STEP = 0.05  # V, device sweeps
@@ -33,12 +33,6 @@ SAMPLE_STEP = 0.01  # V, each drawn cell
 NATURAL_DRAWS = 2000
 SHIFTED_DRAWS = 2000
 DRAW_SEED = 1
-
-# The same simulator settings as signoff's own decks, so that the kit parses as in cell_mc
-SPICEINIT = """set num_threads=1
-set ngbehavior=hsa
-set ng_nomodcheck
-"""
 
 
 def sweep_points(start, stop, step):

@@ -11,6 +11,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.sweeps import SPICEINIT, read_figure  # noqa: E402
+
 SUPPLY = 1.4
 TEMPERATURE = 27
 DRAIN_VOLTS = 0.05
@@ -100,22 +104,6 @@ def read_sweep(path):
     return gate, unbiased, biased
 
 
-def parse_figures(log, names):
-    """Each named figure printed exactly once as 'name = number'."""
-    figures = {}
-    for name in names:
-        found = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
-        if len(found) != 1:
-            raise ValueError(f"expected one {name} line, found {len(found)}")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {found[0]}") from None
-        if not math.isfinite(figures[name]):
-            raise ValueError(f"{name} is not finite: {found[0]}")
-    return figures
-
-
 def deck(header, sweep_file):
     nfet = (f"sky130_fd_pr__nfet_01v8 w={WIDTH_UM} l={LENGTH_UM} "
             "as=0.29 ad=0.29 ps=2.58 pd=2.58")
@@ -156,7 +144,6 @@ xcell_biased bl_biased line line vdd 0 well_biased bitcell
 .nodeset v(xcell_zero.q)=0 v(xcell_zero.qb)={SUPPLY} v(xcell_biased.q)=0 v(xcell_biased.qb)={SUPPLY}
 
 .control
-set num_threads=1
 op
 let fbb = v(vpw)
 let fbb_mv = fbb * 1000
@@ -178,14 +165,6 @@ wrdata {sweep_file} unbiased biased
 """
 
 
-# ngspice reads .spiceinit from its working folder. The kit's models expect the HSPICE
-# compatibility mode, as in every signoff run.
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
-
-
 def run_process(process, folder):
     (folder / ".spiceinit").write_text(SPICEINIT)
     sweep_file = folder / f"{process}_sweep.txt"
@@ -196,7 +175,8 @@ def run_process(process, folder):
     (folder / f"{process}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise RuntimeError(f"ngspice failed at {process}, see {folder / (process + '.log')}")
-    figures = parse_figures(run.stdout, ["fbb_settled_mv", "i_read_unbiased_ua", "i_read_biased_ua"])
+    names = ("fbb_settled_mv", "i_read_unbiased_ua", "i_read_biased_ua")
+    figures = {name: read_figure(run.stdout, name) for name in names}
     gate, unbiased, biased = read_sweep(sweep_file)
     criterion = CURRENT_PER_SQUARE * WIDTH_UM / LENGTH_UM
     figures["vt_unbiased_mv"] = 1000 * threshold(gate, unbiased, criterion)

@@ -1,10 +1,14 @@
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 import compensation  # noqa: E402
+from model.sweeps import SPICEINIT  # noqa: E402
 
 KIT = "/opt/kit/combined"
 HEADER = f"""* tt
@@ -42,15 +46,44 @@ def test_swap_header_missing_line_fails():
         compensation.swap_header(HEADER.replace("corners/tt.spice", "corners/other.spice"), "ss", "nom")
 
 
-def test_parse_settled():
-    assert compensation.parse_settled("Note: x\nfbb_settled_mv = 171.25\n") == pytest.approx(171.25)
+SETTLED = {"slow": 171.0, "fast": 141.0, "typical": 157.0, "slow_high_r": 176.0}
 
 
-@pytest.mark.parametrize("log", ["", "fbb_settled_mv = \n", "fbb_settled_mv = abc\n",
+@pytest.fixture
+def run_folder(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    return tmp_path
+
+
+def fake_ngspice(monkeypatch, log):
+    def run(command, **options):
+        return subprocess.CompletedProcess(command, 0, stdout=log(Path(command[-1]).stem), stderr="")
+    monkeypatch.setattr(compensation.subprocess, "run", run)
+
+
+def test_settled_figures(run_folder, monkeypatch, capsys):
+    fake_ngspice(monkeypatch, lambda name: f"Note: x\nfbb_settled_mv = {SETTLED[name]}\n")
+    compensation.main()
+    printed = capsys.readouterr().out
+    assert "comp_slow_fast_mv = 30.00\n" in printed and "comp_slow_high_r_mv = 19.00\n" in printed
+    assert (run_folder / ".spiceinit").read_text() == SPICEINIT
+
+
+def test_settled_line_missing_fails(run_folder, monkeypatch):
+    fake_ngspice(monkeypatch, lambda name: "Note: x\n")
+    with pytest.raises(SystemExit, match="fbb_settled_mv"):
+        compensation.main()
+
+
+@pytest.mark.parametrize("log", ["fbb_settled_mv = \n", "fbb_settled_mv = abc\n", "fbb_settled_mv = nan\n",
                                  "fbb_settled_mv = 1\nfbb_settled_mv = 2\n"])
-def test_parse_settled_garbled_fails(log):
-    with pytest.raises(ValueError):
-        compensation.parse_settled(log)
+def test_settled_line_garbled_fails(run_folder, monkeypatch, log):
+    fake_ngspice(monkeypatch, lambda name: log)
+    with pytest.raises(SystemExit, match="fbb_settled_mv"):
+        compensation.main()
 
 
 def test_differences_sign_in_both_orders():

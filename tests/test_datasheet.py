@@ -70,7 +70,7 @@ def test_read_figure():
 @pytest.mark.parametrize("text", ["", "read_snm_mv = \n", "read_snm_mv = abc\n", "read_snm_mv = nan\n",
                                   "read_snm_mv = 1\nread_snm_mv = 2\n"])
 def test_read_figure_garbled_fails(text):
-    with pytest.raises(ValueError):
+    with pytest.raises(datasheet.SimulationError):
         datasheet.read_figure(text, "read_snm_mv")
 
 

@@ -1,11 +1,15 @@
 import math
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 import threshold_share  # noqa: E402
+from model.sweeps import SPICEINIT, SimulationError  # noqa: E402
 
 
 def subthreshold_curve(vt, slope=0.09, current_at_vt=667e-9, step=0.001, top=1.4):
@@ -98,17 +102,44 @@ def test_read_sweep_garbled_fails(tmp_path, text):
         threshold_share.read_sweep(path)
 
 
-def test_parse_figures():
-    log = "Note: x\nfbb_settled_mv = 185.584\ni_read_biased_ua = 83.1\n"
-    figures = threshold_share.parse_figures(log, ["fbb_settled_mv", "i_read_biased_ua"])
-    assert figures == {"fbb_settled_mv": pytest.approx(185.584), "i_read_biased_ua": pytest.approx(83.1)}
+# RUNS
+FIGURES = "Note: x\nfbb_settled_mv = 185.584\ni_read_unbiased_ua = 70.2\ni_read_biased_ua = 83.1\n"
 
 
-@pytest.mark.parametrize("log", ["", "fbb_settled_mv = \n", "fbb_settled_mv = nan-ish\n", "fbb_settled_mv = nan\n",
-                                 "fbb_settled_mv = 1\nfbb_settled_mv = 2\n"])
-def test_parse_figures_garbled_fails(log):
-    with pytest.raises(ValueError):
-        threshold_share.parse_figures(log, ["fbb_settled_mv"])
+def fake_ngspice(monkeypatch, log):
+    def run(command, **options):
+        deck = Path(command[-1])
+        gate, unbiased = subthreshold_curve(0.70)
+        _, biased = subthreshold_curve(0.65)
+        rows = [" v-sweep unbiased biased"] + [f" {a} {b} {c}" for a, b, c in zip(gate, unbiased, biased)]
+        (deck.parent / f"{deck.stem}_sweep.txt").write_text("\n".join(rows) + "\n")
+        return subprocess.CompletedProcess(command, 0, stdout=log, stderr="")
+    monkeypatch.setattr(threshold_share.subprocess, "run", run)
+    monkeypatch.setattr(threshold_share, "kit_header", lambda process: "* kit\n")
+
+
+def test_run_process(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, FIGURES)
+    figures = threshold_share.run_process("fs", tmp_path)
+    assert figures["fbb_settled_mv"] == pytest.approx(185.584)
+    assert figures["i_read_biased_ua"] == pytest.approx(83.1)
+    assert figures["vt_unbiased_mv"] == pytest.approx(700, abs=0.05)
+    assert figures["vt_biased_mv"] == pytest.approx(650, abs=0.05)
+    assert (tmp_path / ".spiceinit").read_text() == SPICEINIT
+
+
+def test_run_process_line_missing_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, FIGURES.replace("i_read_biased_ua = 83.1\n", ""))
+    with pytest.raises(SimulationError, match="i_read_biased_ua"):
+        threshold_share.run_process("fs", tmp_path)
+
+
+@pytest.mark.parametrize("line", ["fbb_settled_mv = \n", "fbb_settled_mv = nan-ish\n", "fbb_settled_mv = nan\n",
+                                  "fbb_settled_mv = 1\nfbb_settled_mv = 2\n"])
+def test_run_process_line_garbled_fails(tmp_path, monkeypatch, line):
+    fake_ngspice(monkeypatch, FIGURES.replace("fbb_settled_mv = 185.584\n", line))
+    with pytest.raises(SimulationError, match="fbb_settled_mv"):
+        threshold_share.run_process("fs", tmp_path)
 
 
 # KIT HEADER

@@ -48,6 +48,10 @@ def test_figure_must_be_printed_once():
         read_figure("Error: no such vector\n", "read_snm_mv")
     with pytest.raises(SimulationError, match="not a number"):
         read_figure("read_snm_mv = $&read_snm\n", "read_snm_mv")
+    with pytest.raises(SimulationError, match="not finite"):
+        read_figure("read_snm_mv = nan\n", "read_snm_mv")
+    with pytest.raises(SimulationError, match="found 2"):
+        read_figure("read_snm_mv = 251.6\nread_snm_mv = 251.6\n", "read_snm_mv")
 
 
 @pytest.fixture
