@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Write the whole-macro deck from its cycle list."""
 
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -21,6 +22,9 @@ BIAS_ON_TIME = 1.0e-6
 MAX_STEP = 25e-9
 WORDS = [(0xA5A5 ^ (0x1357 * i)) & 0xFFFF for i in range(ROWS)]
 EDGE_COLUMNS = (0, COLUMNS - 1)     # wire ends that bound every column's timing
+QUIET_START = 25e-9                 # after the clock edge, once the cycle's activity has settled
+QUIET_END = 48e-9
+PROBE_CURRENT = 100e-9              # threshold at 100 nA x W/L
 
 
 @dataclass
@@ -84,6 +88,8 @@ class Schedule:
     waves: dict
     samples: list       # (time, expected Q word)
     accesses: list      # (clock edge, row) of every selected cycle
+    reads: list         # clock edge of every read
+    others: list        # clock edge of every write and deselected cycle
     masks: list         # selected-row wave of each row
     stop: float
 
@@ -101,6 +107,8 @@ def schedule(cycles):
     q = None
     samples = []
     accesses = []
+    reads = []
+    others = []
     time = RESET_TIME
     for cycle in cycles:
         # Inputs change and SAE falls with the previous cycle's falling clock edge, 8.5 ns after
@@ -140,6 +148,10 @@ def schedule(cycles):
         # wordline or the sense enable of such a cycle is high.
         if cycle.cs:
             accesses.append((time, cycle.address))
+        if cycle.cs and not cycle.we:
+            reads.append(time)
+        else:
+            others.append(time)
         if cycle.cs and cycle.we:
             memory[cycle.address] = cycle.data
             if q is not None:
@@ -152,7 +164,7 @@ def schedule(cycles):
             samples.append((time + PERIOD - 6e-9, q))
         time += PERIOD
     waves["sae"].set(time - PERIOD + CLOCK_HIGH, 0)
-    return Schedule(waves, samples, accesses, masks, time)
+    return Schedule(waves, samples, accesses, reads, others, masks, time)
 
 
 def stimulus(waves):
@@ -306,6 +318,127 @@ def unselected_checks():
     return lines
 
 
+def senseamp_device(name):
+    """Width and length of one device of the sense amplifier, as its cell file draws it."""
+    text = (ROOT / "cells" / "senseamp.spice").read_text()
+    found = re.search(rf"^{name} .* w=([0-9.]+) l=([0-9.]+)", text, re.M)
+    if not found:
+        raise SystemExit(f"gen_benches: no device {name} in cells/senseamp.spice")
+    return float(found.group(1)), float(found.group(2))
+
+
+def threshold_probes():
+    """Diode-connected copies of the tail and isolation devices at 100 nA x W/L, on a supply of
+    their own so that the macro's supply current stays the macro's."""
+    tail_w, tail_l = senseamp_device("XMNT")
+    iso_w, iso_l = senseamp_device("XMPIL")
+    tail_current = PROBE_CURRENT * tail_w / tail_l
+    iso_current = PROBE_CURRENT * iso_w / iso_l
+    return [
+        "* THRESHOLD PROBES",
+        "* The tail and isolation devices of the sense amplifier, each carrying 100 nA x W/L, give",
+        "* Vtn and VDD - |Vtp| at this corner for the enable order.",
+        "Vprobe vdd_probe 0 {vdd}",
+        f"Itail_probe 0 vtn_probe {tail_current:.4e}",
+        f"XMtail_probe vtn_probe vtn_probe 0 0 sky130_fd_pr__nfet_01v8 w={tail_w:g} l={tail_l:g} "
+        f"as={0.29 * tail_w:.4g} ad={0.29 * tail_w:.4g} ps={2 * (tail_w + 0.29):.4g} pd={2 * (tail_w + 0.29):.4g}",
+        f"Iiso_probe vtp_probe 0 {iso_current:.4e}",
+        f"XMiso_probe vtp_probe vtp_probe vdd_probe vdd_probe sky130_fd_pr__pfet_01v8 w={iso_w:g} l={iso_l:g} "
+        f"as={0.29 * iso_w:.4g} ad={0.29 * iso_w:.4g} ps={2 * (iso_w + 0.29):.4g} pd={2 * (iso_w + 0.29):.4g}",
+    ]
+
+
+def isolation_line(column):
+    return f"v(xdut.xarray.iso_n_{column})"
+
+
+def tail_gate(column):
+    return f"v(xdut.xarray.xcol{column}.xsa_tail_en)"
+
+
+def enable_checks(reads, others):
+    """Enable order at both ends of the lines in every read, and the supply current and tail
+    gates while SAE is low."""
+    lines = [
+        "* ENABLE ORDER",
+        "* In every read, the time from ISO_N rising through VDD - |Vtp| at a column to that",
+        "* column's tail gate rising through Vtn. Positive when the isolation is off first.",
+        "let vtn = v(vtn_probe)[0]",
+        "let iso_off = v(vdd)[0] - (v(vdd_probe)[0] - v(vtp_probe)[0])",
+    ]
+    lines += compose("read_times", [f"{t:.4e}" for t in reads], 8)
+    lines += ["let reads = length(read_times)", "let ordered = 0", "let n = 0"]
+    for column in EDGE_COLUMNS:
+        lines.append(f"let order{column} = 1")
+    lines += [
+        "while n lt reads",
+        "  let tstart = read_times[n]",
+        f"  let tend = tstart + {PERIOD - 2e-9:.4e}",
+    ]
+    for column in EDGE_COLUMNS:
+        lines += [
+            "  let iso_at = -1",
+            "  let tail_at = -1",
+            f"  meas tran iso_at when {isolation_line(column)}=$&iso_off rise=1 from=$&tstart to=$&tend",
+            f"  meas tran tail_at when {tail_gate(column)}=$&vtn rise=1 from=$&tstart to=$&tend",
+            "  if (iso_at gt 0) and (tail_at gt 0)",
+            "    let ordered = ordered + 1",
+            f"    if tail_at - iso_at lt order{column}",
+            f"      let order{column} = tail_at - iso_at",
+            "    end",
+            "  end",
+        ]
+    lines += ["  let n = n + 1", "end", ""]
+
+    quiet = reads + others
+    lines += [
+        "* SENSE ENABLE LOW",
+        f"* Mean supply current {QUIET_START * 1e9:.0f} to {QUIET_END * 1e9:.0f} ns after every clock edge, the worst cycle, and",
+        "* the peak of both tail gates over every write and deselected cycle.",
+    ]
+    lines += compose("quiet_times", [f"{t:.4e}" for t in sorted(quiet)], 8)
+    lines += compose("other_times", [f"{t:.4e}" for t in others], 8)
+    lines += [
+        "let cycles = length(quiet_times)",
+        "let idle = 0",
+        "let quiet_timed = 0",
+        "let n = 0",
+        "while n lt cycles",
+        f"  let tstart = quiet_times[n] + {QUIET_START:.4e}",
+        f"  let tend = quiet_times[n] + {QUIET_END:.4e}",
+        "  let current = 1",
+        "  meas tran current avg i(vdd) from=$&tstart to=$&tend",
+        "  if current lt 0",
+        "    let quiet_timed = quiet_timed + 1",
+        "    if -current gt idle",
+        "      let idle = -current",
+        "    end",
+        "  end",
+        "  let n = n + 1",
+        "end",
+        "let others = length(other_times)",
+        "let tail_peak = 0",
+        "let tails_timed = 0",
+        "let n = 0",
+        "while n lt others",
+        "  let tstart = other_times[n]",
+        f"  let tend = tstart + {PERIOD:.4e}",
+    ]
+    for column in EDGE_COLUMNS:
+        lines += [
+            "  let level = -1",
+            f"  meas tran level max {tail_gate(column)} from=$&tstart to=$&tend",
+            "  if level gt -0.5",
+            "    let tails_timed = tails_timed + 1",
+            "    if level gt tail_peak",
+            "      let tail_peak = level",
+            "    end",
+            "  end",
+        ]
+    lines += ["  let n = n + 1", "end"]
+    return lines
+
+
 def macro_deck():
     cycles = macro_cycles()
     plan = schedule(cycles)
@@ -315,14 +448,19 @@ def macro_deck():
     lines.append("* SELECTED-ROW MASKS")
     lines += [f"Vsel{row} sel{row} 0 {pwl(mask.points)}" for row, mask in enumerate(plan.masks)]
     lines += [""] + initial_state()
+    lines += [""] + threshold_probes()
 
     saved = [f"v(q{i})" for i in range(COLUMNS)]
     saved += [wordline(r, c) for r in range(ROWS) for c in EDGE_COLUMNS]
     saved += [precharge(c) for c in EDGE_COLUMNS]
     saved += [f"v(sel{r})" for r in range(ROWS)]
-    saved += ["v(vdd)", "v(xdut.vpw)"]
+    saved += ["v(vdd)", "v(xdut.vpw)", "i(vdd)", "v(vdd_probe)", "v(vtn_probe)", "v(vtp_probe)"]
+    saved += [isolation_line(c) for c in EDGE_COLUMNS] + [tail_gate(c) for c in EDGE_COLUMNS]
     checks_needed = len(plan.samples) * COLUMNS
     timings_needed = len(plan.accesses) * len(EDGE_COLUMNS)
+    orders_needed = len(plan.reads) * len(EDGE_COLUMNS)
+    quiet_needed = len(plan.reads) + len(plan.others)
+    tails_needed = len(plan.others) * len(EDGE_COLUMNS)
     lines += [
         "",
         "* Gear integration, because the trapezoidal rule rings on the small gate nodes and needs",
@@ -341,18 +479,37 @@ def macro_deck():
     lines += q_checks(plan.samples) + [""]
     lines += overlap_checks(plan.accesses) + [""]
     lines += unselected_checks() + [""]
+    lines += enable_checks(plan.reads, plan.others) + [""]
     lines += [
         "* FIGURES",
         "* Printed only when the transient reached its end and every measure ran.",
-        f"if (finished ge {plan.stop * 0.9999:.6e}) and (checked eq {checks_needed}) and (timed eq {timings_needed})",
+        f"let enables_timed = (ordered eq {orders_needed}) and (quiet_timed eq {quiet_needed}) and (tails_timed eq {tails_needed})",
+        f"if (finished ge {plan.stop * 0.9999:.6e}) and (checked eq {checks_needed}) and (timed eq {timings_needed}) and enables_timed",
         '  echo "bit_errors = $&errors"',
         "  let wl_pch_overlap_ps = overlap * 1e12",
         '  echo "wl_pch_overlap_ps = $&wl_pch_overlap_ps"',
         "  let unselected_wl_mv = peak * 1000",
         '  echo "unselected_wl_mv = $&unselected_wl_mv"',
+    ]
+    for column, name in zip(EDGE_COLUMNS, ("near", "far")):
+        lines += [
+            f"  let enable_order_{name}_ps = order{column} * 1e12",
+            f'  echo "enable_order_{name}_ps = $&enable_order_{name}_ps"',
+        ]
+    lines += [
+        "  let i_idle_ua = idle * 1e6",
+        '  echo "i_idle_ua = $&i_idle_ua"',
+        "  let tail_idle_mv = tail_peak * 1000",
+        '  echo "tail_idle_mv = $&tail_idle_mv"',
+        "  let vtn_mv = vtn * 1000",
+        '  echo "vtn_mv = $&vtn_mv"',
+        "  let iso_off_mv = iso_off * 1000",
+        '  echo "iso_off_mv = $&iso_off_mv"',
         "else",
         f'  echo "error: run void, reached $&finished s of {plan.stop:.4e}, '
-        f'$&checked of {checks_needed} Q levels and $&timed of {timings_needed} wordline timings"',
+        f'$&checked of {checks_needed} Q levels, $&timed of {timings_needed} wordline timings, '
+        f'$&ordered of {orders_needed} enable orders, $&quiet_timed of {quiet_needed} quiet currents and '
+        f'$&tails_timed of {tails_needed} tail peaks"',
         "end",
         ".endc",
         ".end",
