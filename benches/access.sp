@@ -2,6 +2,8 @@ access: read access time from CLK to latched Q at the earliest correct sense ena
 
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
+.include $ROOT/netlist/sense_enable.spice
+.include $ROOT/netlist/enable_load.spice
 .include $ROOT/netlist/pwell_load.spice
 
 .csparam supply = {vdd}
@@ -14,8 +16,6 @@ Xctrl a0 a1 a2 a3 clk rst_n cs we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 
 + a_q0 a_q1 a_q2 a_q3 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + wl_en wen ren sa_en vdd 0 sram_ctrl
 Xbuf_wen wen 0 0 vdd vdd wen_b sky130_fd_sc_hd__buf_4
-Xbuf_ren ren 0 0 vdd vdd ren_b sky130_fd_sc_hd__buf_4
-Xbuf_sae sa_en 0 0 vdd vdd sae_b sky130_fd_sc_hd__buf_4
 Xbuf_wl wl_en 0 0 vdd vdd wl_en_b sky130_fd_sc_hd__buf_2
 
 * DECODER
@@ -27,11 +27,11 @@ Xdecoder a_q0 a_q1 a_q2 a_q3 wl_en_b pch_far wld_far wl0 wl1 wl2 wl3 wl4 wl5 wl6
 * cannot change inside one process without a reset, which re-expands the whole netlist, so the
 * complementary pattern sits in the neighbouring column instead.
 Xzero wl0_end wl1_end wl2_end wl3_end wl4_end wl5_end wl6_end wl7_end wl8_end wl9_end wl10_end
-+ wl11_end wl12_end wl13_end wl14_end wl15_15 pch_far d_q15 wen_b sae_b ren_b q_zero zero_bl zero_blb vdd 0 vpw
-+ column
++ wl11_end wl12_end wl13_end wl14_end wl15_15 pch_far d_q15 wen_b iso_n_15 keep_n_15 tail_n_15 q_zero zero_bl zero_blb
++ vdd 0 vpw column
 Xone wl0_end wl1_end wl2_end wl3_end wl4_end wl5_end wl6_end wl7_end wl8_end wl9_end wl10_end
-+ wl11_end wl12_end wl13_end wl14_end wl15_14 pch_far d_q14 wen_b sae_b ren_b q_one one_bl one_blb vdd 0 vpw
-+ column
++ wl11_end wl12_end wl13_end wl14_end wl15_14 pch_far d_q14 wen_b iso_n_14 keep_n_14 tail_n_14 q_one one_bl one_blb
++ vdd 0 vpw column
 Xload_zero q_zero 0 0 vdd vdd q_zero_n sky130_fd_sc_hd__inv_1
 Xload_one q_one 0 0 vdd vdd q_one_n sky130_fd_sc_hd__inv_1
 
@@ -157,15 +157,74 @@ Xpch_true vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 as=4.06 ad=
 Xpch_complement vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 as=4.06 ad=4.06 ps=28.6 pd=28.6
 Xpch_equaliser vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.6 pd=14.6
 
-* SENSE ENABLE LOADS
-* The gates that the other 14 sense amplifiers hang on SAE and REN, and their wiring in the
-* column's extraction: SAE 2.29 fF and REN 4.98 fF a column, lumped.
-Csae_wiring sae_b 0 32.1f
-Cren_wiring ren_b 0 69.7f
-Xsae_p vdd sae_b vdd vdd sky130_fd_pr__pfet_01v8 w=11.76 l=0.15 as=3.41 ad=3.41 ps=24.1 pd=24.1
-Xsae_n 0 sae_b 0 0 sky130_fd_pr__nfet_01v8 w=5.88 l=0.15 as=1.71 ad=1.71 ps=12.3 pd=12.3
-Xren_p vdd ren_b vdd vdd sky130_fd_pr__pfet_01v8 w=23.52 l=0.15 as=6.82 ad=6.82 ps=47.6 pd=47.6
-Xren_n 0 ren_b 0 0 sky130_fd_pr__nfet_01v8 w=17.64 l=0.15 as=5.12 ad=5.12 ps=35.9 pd=35.9
+* SENSE ENABLE LINES
+* The decode drives 16 columns at 2.5 ohm each (10 um of metal1) on every line, and the two
+* drawn columns sit at the far end. Each other column hangs its gates and wiring on its own
+* tap. The schematic column carries no wiring of its own, so the two far taps are 5 fF light
+* on each line.
+Xenable ren sa_en iso_n keep_n tail_n vdd 0 sense_enable
+Riso_n_0 iso_n iso_n_0 2.5
+Riso_n_1 iso_n_0 iso_n_1 2.5
+Riso_n_2 iso_n_1 iso_n_2 2.5
+Riso_n_3 iso_n_2 iso_n_3 2.5
+Riso_n_4 iso_n_3 iso_n_4 2.5
+Riso_n_5 iso_n_4 iso_n_5 2.5
+Riso_n_6 iso_n_5 iso_n_6 2.5
+Riso_n_7 iso_n_6 iso_n_7 2.5
+Riso_n_8 iso_n_7 iso_n_8 2.5
+Riso_n_9 iso_n_8 iso_n_9 2.5
+Riso_n_10 iso_n_9 iso_n_10 2.5
+Riso_n_11 iso_n_10 iso_n_11 2.5
+Riso_n_12 iso_n_11 iso_n_12 2.5
+Riso_n_13 iso_n_12 iso_n_13 2.5
+Riso_n_14 iso_n_13 iso_n_14 2.5
+Riso_n_15 iso_n_14 iso_n_15 2.5
+Rkeep_n_0 keep_n keep_n_0 2.5
+Rkeep_n_1 keep_n_0 keep_n_1 2.5
+Rkeep_n_2 keep_n_1 keep_n_2 2.5
+Rkeep_n_3 keep_n_2 keep_n_3 2.5
+Rkeep_n_4 keep_n_3 keep_n_4 2.5
+Rkeep_n_5 keep_n_4 keep_n_5 2.5
+Rkeep_n_6 keep_n_5 keep_n_6 2.5
+Rkeep_n_7 keep_n_6 keep_n_7 2.5
+Rkeep_n_8 keep_n_7 keep_n_8 2.5
+Rkeep_n_9 keep_n_8 keep_n_9 2.5
+Rkeep_n_10 keep_n_9 keep_n_10 2.5
+Rkeep_n_11 keep_n_10 keep_n_11 2.5
+Rkeep_n_12 keep_n_11 keep_n_12 2.5
+Rkeep_n_13 keep_n_12 keep_n_13 2.5
+Rkeep_n_14 keep_n_13 keep_n_14 2.5
+Rkeep_n_15 keep_n_14 keep_n_15 2.5
+Rtail_n_0 tail_n tail_n_0 2.5
+Rtail_n_1 tail_n_0 tail_n_1 2.5
+Rtail_n_2 tail_n_1 tail_n_2 2.5
+Rtail_n_3 tail_n_2 tail_n_3 2.5
+Rtail_n_4 tail_n_3 tail_n_4 2.5
+Rtail_n_5 tail_n_4 tail_n_5 2.5
+Rtail_n_6 tail_n_5 tail_n_6 2.5
+Rtail_n_7 tail_n_6 tail_n_7 2.5
+Rtail_n_8 tail_n_7 tail_n_8 2.5
+Rtail_n_9 tail_n_8 tail_n_9 2.5
+Rtail_n_10 tail_n_9 tail_n_10 2.5
+Rtail_n_11 tail_n_10 tail_n_11 2.5
+Rtail_n_12 tail_n_11 tail_n_12 2.5
+Rtail_n_13 tail_n_12 tail_n_13 2.5
+Rtail_n_14 tail_n_13 tail_n_14 2.5
+Rtail_n_15 tail_n_14 tail_n_15 2.5
+Xenable_load0 iso_n_0 keep_n_0 tail_n_0 vdd 0 enable_load
+Xenable_load1 iso_n_1 keep_n_1 tail_n_1 vdd 0 enable_load
+Xenable_load2 iso_n_2 keep_n_2 tail_n_2 vdd 0 enable_load
+Xenable_load3 iso_n_3 keep_n_3 tail_n_3 vdd 0 enable_load
+Xenable_load4 iso_n_4 keep_n_4 tail_n_4 vdd 0 enable_load
+Xenable_load5 iso_n_5 keep_n_5 tail_n_5 vdd 0 enable_load
+Xenable_load6 iso_n_6 keep_n_6 tail_n_6 vdd 0 enable_load
+Xenable_load7 iso_n_7 keep_n_7 tail_n_7 vdd 0 enable_load
+Xenable_load8 iso_n_8 keep_n_8 tail_n_8 vdd 0 enable_load
+Xenable_load9 iso_n_9 keep_n_9 tail_n_9 vdd 0 enable_load
+Xenable_load10 iso_n_10 keep_n_10 tail_n_10 vdd 0 enable_load
+Xenable_load11 iso_n_11 keep_n_11 tail_n_11 vdd 0 enable_load
+Xenable_load12 iso_n_12 keep_n_12 tail_n_12 vdd 0 enable_load
+Xenable_load13 iso_n_13 keep_n_13 tail_n_13 vdd 0 enable_load
 
 * STIMULUS
 * Every input through 1 kOhm with 200 ps edges. Reset is released at 0.6 ns and CLK rises at
@@ -257,7 +316,7 @@ Rsae sae_src sae 1k
 .control
 set num_threads=1
 option klu
-save v(clk) v(sae) v(sae_b) v(vpw) v(q_zero) v(q_one)
+save v(clk) v(sae) v(xenable.sae_b) v(vpw) v(q_zero) v(q_one)
 save v(zero_bl) v(zero_blb) v(one_bl) v(one_blb)
 save v(xzero.xsa.sn) v(xzero.xsa.snb) v(xone.xsa.sn) v(xone.xsa.snb)
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
@@ -302,7 +361,9 @@ while step lt 10
   tran 100p $&stop
 
   * FIRST READS
-  * Q is judged 2.5 ns after SAE falls, once both sense nodes are back at VDD.
+  * Q is judged 2.5 ns after SAE falls, once both sense nodes are back at VDD. The sense enable
+  * is SAE after the decode's input buffer (xenable.sae_b), which starts ISO_N and TAIL_N: t_sense
+  * and the bitline splits are taken where it rises through half supply.
   let half = 0.5 * supply
   let high = 0.8 * supply
   let low = 0.2 * supply
@@ -318,11 +379,11 @@ while step lt 10
   let snb_zero = sentinel
   let sn_one = sentinel
   let snb_one = sentinel
-  meas tran t_sense when v(sae_b)=$&half rise=1
-  meas tran bl_zero find v(zero_bl) when v(sae_b)=$&half rise=1
-  meas tran blb_zero find v(zero_blb) when v(sae_b)=$&half rise=1
-  meas tran bl_one find v(one_bl) when v(sae_b)=$&half rise=1
-  meas tran blb_one find v(one_blb) when v(sae_b)=$&half rise=1
+  meas tran t_sense when v(xenable.sae_b)=$&half rise=1
+  meas tran bl_zero find v(zero_bl) when v(xenable.sae_b)=$&half rise=1
+  meas tran blb_zero find v(zero_blb) when v(xenable.sae_b)=$&half rise=1
+  meas tran bl_one find v(one_bl) when v(xenable.sae_b)=$&half rise=1
+  meas tran blb_one find v(one_blb) when v(xenable.sae_b)=$&half rise=1
   meas tran q_zero_end find v(q_zero) at=$first
   meas tran q_one_end find v(q_one) at=$first
   meas tran sn_zero find v(xzero.xsa.sn) at=$first

@@ -1,6 +1,8 @@
 sa_hold: output latch and sense nodes held through a bitline at 0 V, on the column
 
 .include $ROOT/netlist/column.spice
+.include $ROOT/netlist/sense_enable.spice
+.include $ROOT/netlist/enable_load.spice
 .include $ROOT/netlist/pwell_load.spice
 
 * SUPPLY
@@ -43,15 +45,87 @@ ridle12 idle wl12 100
 ridle13 idle wl13 100
 ridle14 idle wl14 100
 ridle15 idle wl15 100
-vsae sae_drive 0 dc 0 pwl(0 0 1n 0 1.1n {vdd} 3n {vdd} 3.1n 0
-+ 41n 0 41.1n {vdd} 43n {vdd} 43.1n 0)
-vren ren_drive 0 dc 0 pwl(0 0 0.1n 0 0.2n {vdd} 1.5n {vdd} 1.6n 0
-+ 40n 0 40.1n {vdd} 41.5n {vdd} 41.6n 0)
-xsaebuf sae_drive 0 0 vdd vdd sae sky130_fd_sc_hd__buf_4
-xrenbuf ren_drive 0 0 vdd vdd ren sky130_fd_sc_hd__buf_4
-xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n d wen sae ren q
-+ bl blb vdd 0 vpw column
+xcolumn wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n d wen
++ iso_n_15 keep_n_15 tail_n_15 q bl blb vdd 0 vpw column
 xload q 0 0 vdd vdd q_n sky130_fd_sc_hd__inv_1
+
+* SENSE ENABLES
+* Through 1 kOhm with 200 ps edges into the decode
+vsae sae_drive 0 dc 0 pwl(0 0 0.95n 0 1.15n {vdd} 2.95n {vdd} 3.15n 0
++ 40.95n 0 41.15n {vdd} 42.95n {vdd} 43.15n 0)
+vren ren_drive 0 dc 0 pwl(0 0 0.05n 0 0.25n {vdd} 1.45n {vdd} 1.65n 0
++ 39.95n 0 40.15n {vdd} 41.45n {vdd} 41.65n 0)
+rsae sae_drive sae 1k
+rren ren_drive ren 1k
+
+* SENSE ENABLE LINES
+* The decode drives 16 columns at 2.5 ohm each (10 um of metal1) on every line, and the drawn
+* column sits at the far end. Each other column hangs its gates and wiring on its own tap. The
+* schematic column carries no wiring of its own, so the far tap is 5 fF light on each line.
+xenable ren sae iso_n keep_n tail_n vdd 0 sense_enable
+riso_n_0 iso_n iso_n_0 2.5
+riso_n_1 iso_n_0 iso_n_1 2.5
+riso_n_2 iso_n_1 iso_n_2 2.5
+riso_n_3 iso_n_2 iso_n_3 2.5
+riso_n_4 iso_n_3 iso_n_4 2.5
+riso_n_5 iso_n_4 iso_n_5 2.5
+riso_n_6 iso_n_5 iso_n_6 2.5
+riso_n_7 iso_n_6 iso_n_7 2.5
+riso_n_8 iso_n_7 iso_n_8 2.5
+riso_n_9 iso_n_8 iso_n_9 2.5
+riso_n_10 iso_n_9 iso_n_10 2.5
+riso_n_11 iso_n_10 iso_n_11 2.5
+riso_n_12 iso_n_11 iso_n_12 2.5
+riso_n_13 iso_n_12 iso_n_13 2.5
+riso_n_14 iso_n_13 iso_n_14 2.5
+riso_n_15 iso_n_14 iso_n_15 2.5
+rkeep_n_0 keep_n keep_n_0 2.5
+rkeep_n_1 keep_n_0 keep_n_1 2.5
+rkeep_n_2 keep_n_1 keep_n_2 2.5
+rkeep_n_3 keep_n_2 keep_n_3 2.5
+rkeep_n_4 keep_n_3 keep_n_4 2.5
+rkeep_n_5 keep_n_4 keep_n_5 2.5
+rkeep_n_6 keep_n_5 keep_n_6 2.5
+rkeep_n_7 keep_n_6 keep_n_7 2.5
+rkeep_n_8 keep_n_7 keep_n_8 2.5
+rkeep_n_9 keep_n_8 keep_n_9 2.5
+rkeep_n_10 keep_n_9 keep_n_10 2.5
+rkeep_n_11 keep_n_10 keep_n_11 2.5
+rkeep_n_12 keep_n_11 keep_n_12 2.5
+rkeep_n_13 keep_n_12 keep_n_13 2.5
+rkeep_n_14 keep_n_13 keep_n_14 2.5
+rkeep_n_15 keep_n_14 keep_n_15 2.5
+rtail_n_0 tail_n tail_n_0 2.5
+rtail_n_1 tail_n_0 tail_n_1 2.5
+rtail_n_2 tail_n_1 tail_n_2 2.5
+rtail_n_3 tail_n_2 tail_n_3 2.5
+rtail_n_4 tail_n_3 tail_n_4 2.5
+rtail_n_5 tail_n_4 tail_n_5 2.5
+rtail_n_6 tail_n_5 tail_n_6 2.5
+rtail_n_7 tail_n_6 tail_n_7 2.5
+rtail_n_8 tail_n_7 tail_n_8 2.5
+rtail_n_9 tail_n_8 tail_n_9 2.5
+rtail_n_10 tail_n_9 tail_n_10 2.5
+rtail_n_11 tail_n_10 tail_n_11 2.5
+rtail_n_12 tail_n_11 tail_n_12 2.5
+rtail_n_13 tail_n_12 tail_n_13 2.5
+rtail_n_14 tail_n_13 tail_n_14 2.5
+rtail_n_15 tail_n_14 tail_n_15 2.5
+xenable_load0 iso_n_0 keep_n_0 tail_n_0 vdd 0 enable_load
+xenable_load1 iso_n_1 keep_n_1 tail_n_1 vdd 0 enable_load
+xenable_load2 iso_n_2 keep_n_2 tail_n_2 vdd 0 enable_load
+xenable_load3 iso_n_3 keep_n_3 tail_n_3 vdd 0 enable_load
+xenable_load4 iso_n_4 keep_n_4 tail_n_4 vdd 0 enable_load
+xenable_load5 iso_n_5 keep_n_5 tail_n_5 vdd 0 enable_load
+xenable_load6 iso_n_6 keep_n_6 tail_n_6 vdd 0 enable_load
+xenable_load7 iso_n_7 keep_n_7 tail_n_7 vdd 0 enable_load
+xenable_load8 iso_n_8 keep_n_8 tail_n_8 vdd 0 enable_load
+xenable_load9 iso_n_9 keep_n_9 tail_n_9 vdd 0 enable_load
+xenable_load10 iso_n_10 keep_n_10 tail_n_10 vdd 0 enable_load
+xenable_load11 iso_n_11 keep_n_11 tail_n_11 vdd 0 enable_load
+xenable_load12 iso_n_12 keep_n_12 tail_n_12 vdd 0 enable_load
+xenable_load13 iso_n_13 keep_n_13 tail_n_13 vdd 0 enable_load
+xenable_load14 iso_n_14 keep_n_14 tail_n_14 vdd 0 enable_load
 
 * INITIAL STATE
 * Cells hold alternate data rather than sit at their metastable point.
