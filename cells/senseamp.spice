@@ -3,14 +3,17 @@
 
 * TAIL DRIVE
 * One local inverter, so the tail gate stays off the shared line and turns on one stage after
-* this column sees TAIL_N fall. Sized for the tail gate and a short wire only.
+* this column sees TAIL_N fall. Its NMOS is as wide as its PMOS, so the tail gate stays below
+* Vtn until TAIL_N is well down: at ff, 1.95 V the isolation needs three quarters of the
+* supply on ISO_N before it is off, and the tail only a quarter.
 XMPTD tail_en TAIL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNTD tail_en TAIL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMNTD tail_en TAIL_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ISOLATION
-* matched pair, wide enough to follow the bitline within 0.1 ns of the read window
-XMPIL BL ISO_N sn VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPIR BLB ISO_N snb VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Matched pair. 0.7 um follows the bitline onto a 15 fF sense node within 0.1 ns and keeps
+* ISO_N light, so the isolation turns off ahead of the tails.
+XMPIL BL ISO_N sn VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
+XMPIR BLB ISO_N snb VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
 
 * KEEPERS
 * hold both sense nodes at VDD outside the read window, against a bitline at 0 V

@@ -11,13 +11,13 @@ Ctail TAIL_N VSS {wiring}
 
 * TAIL DRIVE
 XMPTD tail_en TAIL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMNTD tail_en TAIL_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+XMNTD tail_en TAIL_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 XMNT VSS tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * ISOLATION
 * An idle column holds its bitlines and sense nodes at VDD.
-XMPIL VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-XMPIR VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+XMPIL VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
+XMPIR VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
 
 * KEEPERS
 XMPKL VDD KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
