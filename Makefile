@@ -10,7 +10,7 @@ BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted datasheet column_rw macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted power-split datasheet column_rw macro $(BENCHES) clean
 
 all: check
 
@@ -72,6 +72,14 @@ crossings: ctrl layout
 # About 20 CPU-minutes a corner, run one after the other.
 macro-extracted: ctrl layout
 	bash scripts/macro_extracted.sh tt ss
+
+# READ POWER BY PART, OUTSIDE CI
+# The power bench at tt, then a copy of its deck with each part of the top level on its own
+# supply (columns, sense enables, decoder, generator, logic).
+power-split: ctrl layout
+	signoff sim $(CONFIG) power --corner tt -j 1 --out build/power_split/run
+	$(PYTHON) scripts/power_split.py build/power_split/run/spec/power/tt --out build/power_split
+	git rev-parse --short HEAD > build/power_split/commit
 
 # DATASHEET, OUTSIDE CI
 # Rows and curves come from the output of `make signoff` (or SIGNOFF_RUNS= another run's

@@ -22,8 +22,7 @@ BIAS_ON_TIME = 1.0e-6
 MAX_STEP = 25e-9
 WORDS = [(0xA5A5 ^ (0x1357 * i)) & 0xFFFF for i in range(ROWS)]
 EDGE_COLUMNS = (0, COLUMNS - 1)     # wire ends that bound every column's timing
-QUIET_START = 25e-9                 # after the clock edge, once the cycle's activity has settled
-QUIET_END = 48e-9
+QUIET_TIME = 40e-9                  # after the clock edge, once the cycle's activity has settled
 PROBE_CURRENT = 100e-9              # threshold at 100 nA x W/L
 
 
@@ -393,8 +392,9 @@ def enable_checks(reads, others):
     quiet = reads + others
     lines += [
         "* SENSE ENABLE LOW",
-        f"* Mean supply current {QUIET_START * 1e9:.0f} to {QUIET_END * 1e9:.0f} ns after every clock edge, the worst cycle, and",
-        "* the peak of both tail gates over every write and deselected cycle.",
+        f"* Supply current {QUIET_TIME * 1e9:.0f} ns after every clock edge, the worst cycle, and the peak of",
+        "* both tail gates over every write and deselected cycle. The current is read at one time,",
+        "* since the steps grow to 25 ns while the macro is still and a window may hold no point.",
     ]
     lines += compose("quiet_times", [f"{t:.4e}" for t in sorted(quiet)], 8)
     lines += compose("other_times", [f"{t:.4e}" for t in others], 8)
@@ -404,10 +404,9 @@ def enable_checks(reads, others):
         "let quiet_timed = 0",
         "let n = 0",
         "while n lt cycles",
-        f"  let tstart = quiet_times[n] + {QUIET_START:.4e}",
-        f"  let tend = quiet_times[n] + {QUIET_END:.4e}",
+        f"  let tquiet = quiet_times[n] + {QUIET_TIME:.4e}",
         "  let current = 1",
-        "  meas tran current avg i(vdd) from=$&tstart to=$&tend",
+        "  meas tran current find i(vdd) at=$&tquiet",
         "  if current lt 0",
         "    let quiet_timed = quiet_timed + 1",
         "    if -current gt idle",
