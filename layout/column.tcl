@@ -41,16 +41,10 @@ foreach block {senseamp wdrv precharge column_array} {
 }
 
 # SENSE AMPLIFIER RAILS AND PINS
-# Its four VDD and four VSS rails meet only on the column's straps.
-set senseamp_rails {
-    VSS 0.0 0.6 VSS 11.91 12.51 VSS 23.85 24.45 VSS 28.1 28.7
-    VDD 6.65 7.25 VDD 18.43 19.03 VDD 24.85 25.45 VDD 37.9 38.5
-}
-set senseamp_pins {
-    REN metal2 2.32 0 2.58 1.0
-    SAE metal2 3.5 0 3.76 1.0
-    Q metal2 4.87 0 5.13 1.0
-}
+# Its two VDD and two VSS rails meet only on the column's straps. Their rows move with the
+# latch's finger width, so the amplifier's script lists them as it draws them.
+set senseamp_rails $senseamp::rails
+set senseamp_pins $senseamp::ports
 
 # FLOORPLAN
 # From the bottom: sense amplifier, write driver, array, precharge. The 1.5 um gaps keep the

@@ -1,4 +1,13 @@
-namespace eval senseamp {}
+namespace eval senseamp {
+    # Width of one latch finger. Each NMOS pair device is two fingers of this width, each PMOS
+    # pair device two of half of it, and the tail two of it: 1.0 to 2.0 for pair devices of
+    # 2.0 to 4.0 um.
+    variable finger 1.5
+
+    # Rails and ports as drawn, for the column
+    variable rails {}
+    variable ports {}
+}
 
 # DRAWING PRIMITIVES
 proc senseamp::um {value} {
@@ -11,15 +20,27 @@ proc senseamp::rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
-# Places a generated device centred on its gate. Both gate contacts are kept so that the
-# device stays symmetric about its centre; the unused one is a floating li1 pad.
-proc senseamp::device {name type w l x y} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 guard 0 viagate 0
+# Places a generated device with its diffusion centred on (x, y), found in the placed device,
+# since the gate contacts and the well move the generator's bounding box.
+proc senseamp::device {name type w l x y args} {
+    box values -50um -50um -50um -50um
+    magic::gencell sky130::sky130_fd_pr__${type}_01v8 $name w $w l $l nf 1 guard 0 viagate 0 \
+        {*}$args
     select cell $name
-    lassign [box values] x0 y0 x1 y1
-    move to [um [expr {$x - ($x1 - $x0) / 400.0}]] [um [expr {$y - ($y1 - $y0) / 400.0}]]
+    lassign [box values] x0 y0
     select clear
+    select area [string index $type 0]diff
+    lassign [select bbox] d0 e0 d1 e1
+    select cell $name
+    move to [um [expr {$x + ($x0 - ($d0 + $d1) / 2.0) / 200.0}]] \
+        [um [expr {$y + ($y0 - ($e0 + $e1) / 2.0) / 200.0}]]
+    select clear
+}
+
+# Generator option that leaves the terminal on the given side of the gate on li1 alone. A
+# sense node's drain then carries no metal but its own contact.
+proc senseamp::drainli {side} {
+    expr {$side > 0 ? {viasrc 0} : {viadrn 0}}
 }
 
 # Source or drain strip extension
@@ -48,14 +69,29 @@ proc senseamp::stack {x y} {
     via $x $y
 }
 
+# Poly contact on a gate drawn without the generator's pads
+proc senseamp::contact {x y} {
+    rect poly [expr {$x - 0.165}] [expr {$y - 0.135}] [expr {$x + 0.165}] [expr {$y + 0.135}]
+    rect li [expr {$x - 0.165}] [expr {$y - 0.085}] [expr {$x + 0.165}] [expr {$y + 0.085}]
+    rect polycont [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 proc senseamp::pin {name layer x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name FreeSans 0.1um 0 0 0 c $layer
     port make
 }
 
+# Pin that the column labels again on its own metal
+proc senseamp::terminal {name layer x0 y0 x1 y1} {
+    variable ports
+    pin $name $layer $x0 $y0 $x1 $y1
+    lappend ports $name [dict get {met1 metal1 met2 metal2} $layer] $x0 $y0 $x1 $y1
+}
+
 # Rail with its tap
 proc senseamp::rail {net y} {
+    variable rails
     set centre [expr {$y + 0.3}]
     rect m1 0 $y 10 [expr {$y + 0.6}]
     if {$net eq "VDD"} {
@@ -68,6 +104,13 @@ proc senseamp::rail {net y} {
     rect li 0.42 [expr {$centre - 0.085}] 9.58 [expr {$centre + 0.085}]
     rect viali 0.6 [expr {$centre - 0.085}] 9.4 [expr {$centre + 0.085}]
     pin $net met1 0.2 $y 1.2 [expr {$y + 0.6}]
+    lappend rails $net $y [expr {$y + 0.6}]
+}
+
+# Enable line across the column, met1 from edge to edge so that columns join by abutment
+proc senseamp::line {net y} {
+    rect m1 0 $y 10 [expr {$y + 0.32}]
+    terminal $net met1 1.6 $y 2.4 [expr {$y + 0.32}]
 }
 
 # NMOS and PMOS on one x, gates joined in poly across the gap between the rows. nedge and
@@ -85,233 +128,6 @@ proc senseamp::strap {x nedge pedge} {
     set direction [expr {$pedge > $nedge ? 1 : -1}]
     rect li [expr {$x - 0.165}] [expr {$nedge + $direction * 0.19}] \
         [expr {$x + 0.165}] [expr {$pedge - $direction * 0.235}]
-}
-
-# SENSE CORE
-proc senseamp::core {} {
-    rail VSS 28.1
-    rail VDD 37.9
-    rect nwell 0 35.8 10 41.4
-
-    # Tail halves
-    foreach {tag x side} {TL 4.0 1 TR 6.0 -1} {
-        device MN$tag nfet 2.0 0.15 $x 30.4
-        strip [expr {$x + $side * 0.22}] 31.4 32.2
-        strip [expr {$x - $side * 0.22}] 28.45 29.4
-    }
-    rect m1 2.8 31.9 7.2 32.2
-    rect li 3.835 29.04 6.165 29.21
-    stack 5.0 29.125
-
-    # Latch pairs, A B B A
-    # A drives sn and B drives snb; A's gate is snb and B's is sn. The drains of A and B face
-    # each other, so that every drain strip has its own source on one side and the other
-    # sense node on the other.
-    foreach {tag x side role} {A1 3.2 1 A B1 4.4 -1 B B2 5.6 1 B A2 6.8 -1 A} {
-        device MN$tag nfet 2.0 0.25 $x 33.7
-        device MP$tag pfet 1.0 0.25 $x 36.8
-        set drain [expr {$x + $side * 0.27}]
-        set source [expr {$x - $side * 0.27}]
-        strip $source 31.9 32.7
-        strip $source 37.3 38.05
-        via $drain 34.4
-        via $drain 36.6
-        track $drain 34.24 36.76
-        rect li [expr {$x - 0.165}] 34.89 [expr {$x + 0.165}] 36.065
-        rect poly [expr {$x - 0.125}] 34.9 [expr {$x + 0.125}] 36.1
-        if {($role eq "A") == ($x < 5.0)} {
-            mcon $x 35.2
-            via $drain 35.8
-        } else {
-            mcon $x 35.8
-            via $drain 35.2
-        }
-    }
-
-    # Dummies, every terminal on the rail
-    foreach {tag x} {DL 2.0 DR 8.0} {
-        device MN$tag nfet 2.0 0.25 $x 33.7
-        rect m1 [expr {$x - 0.385}] 28.45 [expr {$x + 0.385}] 34.7
-        mcon $x 32.425
-        device MP$tag pfet 1.0 0.25 $x 36.8
-        rect m1 [expr {$x - 0.385}] 36.3 [expr {$x + 0.385}] 38.05
-        mcon $x 37.62
-    }
-
-    # sn and snb buses
-    # The buses swap tracks at x = 5.0, so that each spends half its length beside the NMOS
-    # (tail) and half beside the PMOS (VDD). snb crosses on met2, sn on li1 between B's gates.
-    rect m1 2.30 35.64 4.70 35.96
-    rect m1 5.30 35.04 7.70 35.36
-    rect m1 2.30 35.04 5.16 35.36
-    rect m1 4.84 35.64 7.70 35.96
-    via 5.0 35.2
-    via 5.0 35.8
-    track 5.0 35.04 35.96
-    rect li 4.4 35.415 5.6 35.585
-    via 2.5 35.8
-    via 7.5 35.8
-
-    # Isolation pair
-    foreach {tag x side} {IL 3.22 1 IR 6.78 -1} {
-        device MP$tag pfet 1.0 0.15 $x 40.4
-        strip [expr {$x + $side * 0.22}] 39.0 39.9
-        via [expr {$x - $side * 0.22}] 40.4
-        mcon $x 41.22
-    }
-    # sn's collector runs on to x = 5.1 as a trim. The inner B drains and snb's crossing give
-    # snb about 0.2 fF more than sn, worth 3 mV of offset; this piece, beside VDD only, evens
-    # the two to within 0.3 mV at every corner in the extracted netlist.
-    rect m1 2.30 39.0 5.10 39.32
-    rect m1 6.40 39.0 7.70 39.32
-    via 2.5 39.16
-    via 7.5 39.16
-    rect m1 1.74 41.06 8.26 41.38
-    via 1.9 41.22
-    via 8.1 41.22
-
-    # Bitlines from the top edge
-    rect m2 2.8 40.24 3.2 42.1
-    rect m2 6.8 40.24 7.2 42.1
-    pin BL met2 2.8 41.6 3.2 42.1
-    pin BLB met2 6.8 41.6 7.2 42.1
-
-    # Sense node feeds and iso_n
-    # iso_n switches as the latch fires, so it runs as a mirrored pair beside the two feeds,
-    # well clear of the latch drains.
-    track 2.5 21.29 39.32
-    track 7.5 21.29 39.32
-    track 1.9 27.55 41.38
-    track 8.1 27.55 41.38
-
-    # tail_en
-    track 5.0 15.09 29.285
-}
-
-# KEEPERS
-# The keepers sit on the sense node feeds under the core, so that keep_n never enters the
-# latch. Above them iso_n joins its two branches and steps to its gate's output.
-proc senseamp::keepers {} {
-    rail VSS 23.85
-    rail VDD 24.85
-    rect nwell 0 24.6 10 27.49
-    foreach {tag x side} {KL 2.72 1 KR 7.28 -1} {
-        device MP$tag pfet 0.84 0.15 $x 26.57
-        via [expr {$x - $side * 0.22}] 26.57
-        strip [expr {$x + $side * 0.22}] 25.3 26.15
-    }
-    rect li 2.555 25.745 7.445 25.915
-    stack 5.4 25.83
-    track 5.4 20.79 25.99
-
-    rect m1 1.74 27.55 8.26 27.87
-    foreach x {1.9 3.53 6.47 8.1} {
-        via $x 27.71
-    }
-    track 3.53 16.31 27.87
-    track 6.47 21.25 27.87
-}
-
-# OUTPUT BUFFERS
-proc senseamp::buffers {} {
-    rail VDD 18.43
-    rect nwell 0 15.55 10 20.65
-    foreach {tag x side} {RS 2.0 1 ST 8.0 -1} {
-        column $tag $x 1.0 0.42 22.15 20.15
-        set drain [expr {$x - $side * 0.22}]
-        set source [expr {$x + $side * 0.22}]
-        strip $drain 20.15 22.15
-        strip $source 23.15 24.0
-        strip $source 18.9 19.73
-        via $drain 20.95
-        strap $x 22.15 20.15
-        rect li $x 21.365 [expr {$x + $side * 0.585}] 21.535
-        stack [expr {$x + $side * 0.5}] 21.45
-    }
-    track 1.78 2.49 21.11
-    track 8.22 2.49 21.11
-
-    # keep_n steps to the middle of the column
-    via 6.47 20.95
-    via 5.4 20.95
-    rect m1 5.24 20.79 6.63 21.11
-    track 6.47 16.31 21.11
-}
-
-# ENABLE GATES AND TAIL DRIVE
-proc senseamp::enable {} {
-    rail VSS 11.91
-    # IB pulls iso_n up when SAE rises, against the isolation gates and their long feed, so it
-    # is half again as wide as its neighbours; the rail above leaves no room for more.
-    foreach {tag x wp} {IA 2.7 0.84 IB 3.75 1.26 TD 5.0 1.68 KB 6.25 0.84 KA 7.3 0.84} {
-        column $tag $x 0.84 $wp 14.05 16.05
-        strap $x 14.05 16.05
-    }
-
-    # iso_n
-    strip 2.92 14.05 16.05
-    strip 2.48 16.89 18.6
-    strip 3.97 16.89 18.6
-    rect m1 2.805 16.34 3.645 16.60
-    via 3.53 16.47
-    strip 2.48 12.75 13.21
-    strip 3.53 12.75 13.21
-    rect m1 2.365 12.75 3.645 12.98
-    strip 3.97 12.3 13.21
-    rect li 2.365 14.665 2.7 14.835
-    stack 2.45 14.75
-
-    # tail_en
-    strip 4.78 14.05 16.05
-    via 5.0 15.25
-    strip 5.22 12.3 13.21
-    strip 5.22 17.73 18.6
-
-    # keep_n
-    strip 7.08 14.05 16.05
-    strip 7.52 16.89 18.6
-    strip 6.03 16.89 18.6
-    rect m1 6.355 16.34 7.195 16.60
-    via 6.47 16.47
-    strip 7.52 12.75 13.21
-    strip 6.47 12.75 13.21
-    rect m1 6.355 12.75 7.635 12.98
-    strip 6.03 12.3 13.21
-    rect li 7.3 14.665 7.635 14.835
-    stack 7.55 14.75
-
-    # sae_n
-    rect li 3.585 14.665 6.415 14.835
-    stack 4.35 14.75
-
-    track 2.45 0 14.91
-    track 4.35 9.43 14.91
-    track 7.55 9.43 14.91
-}
-
-# INPUT INVERTERS
-proc senseamp::inverters {} {
-    rail VDD 6.65
-    rect nwell 0 3.45 10 9.29
-    # The SAE inverter pulls sae_n down onto six gates, so its NMOS is wider than the REN one's.
-    foreach {tag x wn} {SI 4.13 0.6 RI 7.33 0.42} {
-        column $tag $x $wn 0.84 10.79 8.79
-        strip [expr {$x + 0.22}] 8.79 10.79
-        via [expr {$x + 0.22}] 9.59
-        strip [expr {$x - 0.22}] 11.21 12.05
-        strip [expr {$x - 0.22}] 7.1 7.95
-    }
-    # SAE
-    rect li 3.545 9.025 4.295 9.195
-    stack 3.63 9.11
-    track 3.63 0 9.27
-
-    # REN
-    # REN crosses the row to its inverter on li1, about 0.4 kOhm, so that ren_n can leave on
-    # the side where its gate takes it. A static enable affords the resistance.
-    strap 7.33 10.79 8.79
-    rect li 2.365 10.005 7.33 10.175
-    stack 2.45 10.09
 }
 
 # OUTPUT LATCH
@@ -355,21 +171,202 @@ proc senseamp::latch {} {
     mcon 5.6 2.225
     rect li 3.165 2.14 5.685 2.31
 
-    # Pins at the bottom edge
+    # Q pin at the bottom edge
     track 5.0 0 3.31
-    pin REN met2 2.32 0 2.58 1.0
-    pin SAE met2 3.5 0 3.76 1.0
-    pin Q met2 4.87 0 5.13 1.0
+    terminal Q met2 4.87 0 5.13 1.0
+}
+
+# TAIL DRIVE
+# The inverter's gates face each other across TAIL_N, the n-well's clearance apart, too close
+# for two gate contacts: the PMOS's alone takes TAIL_N. Returns the core's VSS rail.
+proc senseamp::drive {} {
+    rail VDD 6.65
+    rect nwell 0 3.45 10 9.45
+    device MNTD nfet 0.42 0.15 4.78 10.02 topc 0 botc 0
+    device MPTD pfet 1.0 0.15 4.78 8.45 botc 0
+    rect poly 4.705 8.95 4.855 9.81
+    line TAIL_N 9.22
+    mcon 4.78 9.38
+    strip 4.56 7.1 7.95
+    strip 4.56 10.23 11.05
+
+    # tail_en
+    via 5.0 8.45
+    via 5.0 10.02
+    track 5.0 8.29 11.35
+    return 10.75
+}
+
+# SENSE CORE
+# Tail, latch pairs and sense-node buffers from the VSS rail at vss up to a VDD rail. Returns
+# that rail.
+proc senseamp::core {vss} {
+    variable finger
+    set wn $finger
+    set wp [expr {$finger / 2.0}]
+    set tail [expr {$vss + 1.3}]
+    set bus [expr {$tail + $wn + 0.5}]
+    set nbottom [expr {$tail + $wn + 1.3}]
+    set nedge [expr {$nbottom + $wn}]
+    set pedge [expr {$nedge + 1.3}]
+    set ptop [expr {$pedge + $wp}]
+    set vdd [expr {$ptop + 0.4}]
+    set lower [expr {$nedge + 0.3}]
+    set upper [expr {$nedge + 0.86}]
+    set middle [expr {$nedge + 0.63}]
+    rail VSS $vss
+    rail VDD $vdd
+    rect nwell 0 [expr {$pedge - 0.5}] 10 [expr {$vdd + 0.6}]
+
+    # Tail halves
+    foreach {tag x side} {TL 4.0 1 TR 6.0 -1} {
+        device MN$tag nfet $wn 0.15 $x [expr {$tail + $wn / 2.0}] topc 0
+        strip [expr {$x + $side * 0.22}] [expr {$tail + $wn}] [expr {$bus + 0.3}]
+        strip [expr {$x - $side * 0.22}] [expr {$vss + 0.35}] $tail
+    }
+    rect m1 2.8 $bus 7.2 [expr {$bus + 0.3}]
+    rect li 3.835 [expr {$tail - 0.36}] 6.165 [expr {$tail - 0.19}]
+    stack 5.0 [expr {$tail - 0.275}]
+    track 5.0 $vss [expr {$tail - 0.115}]
+
+    # Latch pairs, A B B A
+    # A drives sn and B drives snb; A's gate is snb and B's is sn. The drains of A and B face
+    # each other, so that every drain strip has its own source on one side and the other
+    # sense node on the other. Of each finger's two drains, the one beside its bus joins it on
+    # met1 and only the other crosses on met2. The gates carry no generator pads: each column
+    # of gates is one poly strip across the gap with one contact, on its own bus.
+    foreach {tag x side role} {A1 3.2 1 A B1 4.4 -1 B B2 5.6 1 B A2 6.8 -1 A} {
+        device MN$tag nfet $wn 0.25 $x [expr {$nedge - $wn / 2.0}] topc 0 botc 0 \
+            {*}[drainli $side]
+        device MP$tag pfet $wp 0.25 $x [expr {$pedge + $wp / 2.0}] topc 0 botc 0 \
+            {*}[drainli $side]
+        set drain [expr {$x + $side * 0.27}]
+        set source [expr {$x - $side * 0.27}]
+        strip $source $bus $nbottom
+        strip $source $ptop [expr {$vdd + 0.15}]
+        rect poly [expr {$x - 0.125}] $nedge [expr {$x + 0.125}] $pedge
+        if {($role eq "A") == ($x < 5.0)} {
+            contact $x $lower
+            mcon $x $lower
+            mcon $drain [expr {$pedge + 0.3}]
+            strip $drain $upper [expr {$pedge + 0.46}]
+            stack $drain [expr {$nedge - 0.3}]
+            track $drain [expr {$nedge - 0.46}] [expr {$upper + 0.16}]
+            via $drain $upper
+        } else {
+            contact $x $upper
+            mcon $x $upper
+            mcon $drain [expr {$nedge - 0.3}]
+            strip $drain [expr {$nedge - 0.46}] $lower
+            stack $drain [expr {$pedge + 0.3}]
+            track $drain [expr {$lower - 0.16}] [expr {$pedge + 0.46}]
+            via $drain $lower
+        }
+    }
+
+    # Dummies, every terminal on the rail
+    # Drawn as the pair devices are; each gate ties to its source and drain on li1.
+    foreach {tag x} {DL 2.0 DR 8.0} {
+        device MN$tag nfet $wn 0.25 $x [expr {$nedge - $wn / 2.0}] topc 0 botc 0
+        rect m1 [expr {$x - 0.385}] [expr {$vss + 0.35}] [expr {$x + 0.385}] $nedge
+        device MP$tag pfet $wp 0.25 $x [expr {$pedge + $wp / 2.0}] topc 0 botc 0
+        rect m1 [expr {$x - 0.385}] $pedge [expr {$x + 0.385}] [expr {$vdd + 0.15}]
+        foreach {edge y} [list $nedge [expr {$nedge + 0.28}] $pedge [expr {$pedge - 0.32}]] {
+            rect poly [expr {$x - 0.125}] $edge [expr {$x + 0.125}] $y
+            contact $x $y
+            rect li [expr {$x - 0.355}] $edge [expr {$x + 0.355}] $y
+        }
+    }
+
+    # sn and snb buses
+    # The buses swap tracks at x = 5.0, so that each spends half its length beside the NMOS
+    # (tail) and half beside the PMOS (VDD). snb crosses on met2, sn on li1 between B's gates.
+    rect m1 2.34 [expr {$upper - 0.16}] 4.56 [expr {$upper + 0.16}]
+    rect m1 3.04 [expr {$lower - 0.16}] 5.16 [expr {$lower + 0.16}]
+    rect m1 5.44 [expr {$lower - 0.16}] 6.96 [expr {$lower + 0.16}]
+    rect m1 4.84 [expr {$upper - 0.16}] 7.66 [expr {$upper + 0.16}]
+    via 5.0 $lower
+    via 5.0 $upper
+    track 5.0 [expr {$lower - 0.16}] [expr {$upper + 0.16}]
+    rect li 4.235 [expr {$middle - 0.085}] 5.765 [expr {$middle + 0.085}]
+    rect li 4.235 $middle 4.565 $upper
+    rect li 5.435 $lower 5.765 $middle
+
+    # Sense-node buffers
+    # One at each end of the rows, sn's on the left and snb's on the right. The gate leaves
+    # on li1 under the drain strip, and q_reset and q_set step inwards on met2 to clear the
+    # column's strap stacks.
+    foreach {tag x side track} {RS 0.95 1 1.78 ST 9.05 -1 8.22} {
+        device MN$tag nfet 1.0 0.15 $x [expr {$nedge - 0.5}] topc 0 botc 0
+        device MP$tag pfet 0.42 0.15 $x [expr {$pedge + 0.21}] topc 0 botc 0
+        rect poly [expr {$x - 0.075}] $nedge [expr {$x + 0.075}] $pedge
+        contact $x $middle
+        set drain [expr {$x + $side * 0.22}]
+        set source [expr {$x - $side * 0.22}]
+        strip $drain $nedge $pedge
+        strip $source [expr {$vss + 0.35}] [expr {$nedge - 1.0}]
+        strip $source [expr {$pedge + 0.42}] [expr {$vdd + 0.15}]
+        rect li $x [expr {$middle - 0.085}] [expr {$x + $side * 1.635}] [expr {$middle + 0.085}]
+        mcon [expr {$x + $side * 1.55}] $middle
+        via $drain [expr {$nedge - 0.5}]
+        rect m2 [expr {$drain - $side * 0.13}] [expr {$nedge - 0.63}] \
+            [expr {$track + $side * 0.13}] [expr {$nedge - 0.37}]
+        track $track 2.49 [expr {$nedge - 0.37}]
+    }
+
+    # Sense-node feeds to the isolation row, at minimum width between their vias
+    via 2.5 $upper
+    via 7.5 $upper
+    rect m2 2.43 [expr {$upper - 0.16}] 2.57 [expr {$vdd + 1.07}]
+    rect m2 7.43 [expr {$upper - 0.16}] 7.57 [expr {$vdd + 1.07}]
+    return $vdd
+}
+
+# ISOLATION AND KEEPERS
+# One row above the core's VDD rail: the isolation devices under the bitlines with their
+# drains over the sense-node feeds, and each keeper's drain beside its isolation drain on li1.
+# KEEP_N and ISO_N run above the row; each isolation gate reaches ISO_N on li1 under KEEP_N.
+proc senseamp::isolation {vdd} {
+    set bottom [expr {$vdd + 0.75}]
+    set top [expr {$bottom + 1.0}]
+    set keep [expr {$top + 0.16}]
+    set iso [expr {$top + 1.08}]
+    set edge [expr {$iso + 0.62}]
+    rect nwell 0 $vdd 10 [expr {$top + 0.5}]
+    line KEEP_N $keep
+    line ISO_N $iso
+
+    foreach {tag x side} {IL 2.72 -1 IR 7.28 1} {
+        device MP$tag pfet 1.0 0.15 $x [expr {$bottom + 0.5}] botc 0 {*}[drainli $side]
+        via [expr {$x - $side * 0.22}] [expr {$top - 0.16}]
+        stack [expr {$x + $side * 0.22}] [expr {$bottom + 0.16}]
+        rect li [expr {$x - 0.165}] [expr {$top + 0.19}] [expr {$x + 0.165}] \
+            [expr {$iso + 0.245}]
+        mcon $x [expr {$iso + 0.16}]
+    }
+    foreach {tag x side} {KL 1.72 1 KR 8.28 -1} {
+        device MP$tag pfet 0.84 0.15 $x [expr {$top - 0.42}] botc 0 {*}[drainli $side]
+        strip [expr {$x - $side * 0.22}] [expr {$vdd + 0.45}] [expr {$top - 0.84}]
+        mcon $x [expr {$top + 0.32}]
+    }
+
+    # Keeper drains to the isolation drains
+    rect li 1.855 [expr {$top - 0.86}] 2.585 [expr {$top - 0.69}]
+    rect li 7.415 [expr {$top - 0.86}] 8.145 [expr {$top - 0.69}]
+
+    # Bitlines from the top edge
+    rect m2 2.8 [expr {$top - 0.32}] 3.2 $edge
+    rect m2 6.8 [expr {$top - 0.32}] 7.2 $edge
+    pin BL met2 2.8 [expr {$edge - 0.5}] 3.2 $edge
+    pin BLB met2 6.8 [expr {$edge - 0.5}] 7.2 $edge
 }
 
 proc senseamp {} {
     load senseamp -silent
     drc off
+    set senseamp::rails {}
+    set senseamp::ports {}
     senseamp::latch
-    senseamp::inverters
-    senseamp::enable
-    senseamp::buffers
-    senseamp::keepers
-    senseamp::core
+    senseamp::isolation [senseamp::core [senseamp::drive]]
     select top cell
 }
