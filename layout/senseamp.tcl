@@ -337,16 +337,17 @@ proc senseamp::isolation {vdd} {
     line ISO_N $iso
 
     foreach {tag x side} {IL 2.72 -1 IR 7.28 1} {
-        device MP$tag pfet 1.0 0.15 $x [expr {$bottom + 0.5}] botc 0 {*}[drainli $side]
-        via [expr {$x - $side * 0.22}] [expr {$top - 0.16}]
+        device MP$tag pfet 1.0 0.15 $x [expr {$bottom + 0.5}] botc 0 viasrc 0 viadrn 0
+        stack [expr {$x - $side * 0.22}] [expr {$top - 0.16}]
         stack [expr {$x + $side * 0.22}] [expr {$bottom + 0.16}]
         rect li [expr {$x - 0.165}] [expr {$top + 0.19}] [expr {$x + 0.165}] \
             [expr {$iso + 0.245}]
         mcon $x [expr {$iso + 0.16}]
     }
     foreach {tag x side} {KL 1.72 1 KR 8.28 -1} {
-        device MP$tag pfet 0.84 0.15 $x [expr {$top - 0.42}] botc 0 {*}[drainli $side]
-        strip [expr {$x - $side * 0.22}] [expr {$vdd + 0.45}] [expr {$top - 0.84}]
+        device MP$tag pfet 0.84 0.15 $x [expr {$top - 0.42}] botc 0 viasrc 0 viadrn 0
+        rect li [expr {$x - $side * 0.22 - 0.085}] [expr {$vdd + 0.3}] \
+            [expr {$x - $side * 0.22 + 0.085}] [expr {$top - 0.84}]
         mcon $x [expr {$top + 0.32}]
     }
 
