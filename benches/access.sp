@@ -160,8 +160,7 @@ Xpch_equaliser vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03
 * SENSE ENABLE LINES
 * The decode drives 16 columns at 2.5 ohm each (10 um of metal1) on every line, and the two
 * drawn columns sit at the far end. Each other column hangs its gates and wiring on its own
-* tap. The schematic column carries no wiring of its own, so the two far taps are 5 fF light
-* on each line.
+* tap. The drawn columns carry their own extracted wiring.
 Xenable ren sa_en iso_n keep_n tail_n vdd 0 sense_enable
 Riso_n_0 iso_n iso_n_0 2.5
 Riso_n_1 iso_n_0 iso_n_1 2.5

@@ -60,8 +60,8 @@ rren ren_drive ren 1k
 
 * SENSE ENABLE LINES
 * The decode drives 16 columns at 2.5 ohm each (10 um of metal1) on every line, and the drawn
-* column sits at the far end. Each other column hangs its gates and wiring on its own tap. The
-* schematic column carries no wiring of its own, so the far tap is 5 fF light on each line.
+* column sits at the far end. Each other column hangs its gates and wiring on its own tap, and
+* the drawn column carries its own extracted wiring.
 xenable ren sae iso_n keep_n tail_n vdd 0 sense_enable
 riso_n_0 iso_n iso_n_0 2.5
 riso_n_1 iso_n_0 iso_n_1 2.5

@@ -182,19 +182,19 @@ proc senseamp::latch {} {
 proc senseamp::drive {} {
     rail VDD 6.65
     rect nwell 0 3.45 10 9.45
-    device MNTD nfet 0.42 0.15 4.78 10.02 topc 0 botc 0
+    device MNTD nfet 1.0 0.15 4.78 10.31 topc 0 botc 0
     device MPTD pfet 1.0 0.15 4.78 8.45 botc 0
     rect poly 4.705 8.95 4.855 9.81
     line TAIL_N 9.22
     mcon 4.78 9.38
     strip 4.56 7.1 7.95
-    strip 4.56 10.23 11.05
+    strip 4.56 10.5 11.3
 
     # tail_en
     via 5.0 8.45
     via 5.0 10.02
-    track 5.0 8.29 11.35
-    return 10.75
+    track 5.0 8.29 11.6
+    return 11.0
 }
 
 # SENSE CORE
@@ -336,10 +336,12 @@ proc senseamp::isolation {vdd} {
     line KEEP_N $keep
     line ISO_N $iso
 
+    # Each isolation device hangs from the row's top, so its gate meets ISO_N as before
+    set width 0.7
     foreach {tag x side} {IL 2.72 -1 IR 7.28 1} {
-        device MP$tag pfet 1.0 0.15 $x [expr {$bottom + 0.5}] botc 0 viasrc 0 viadrn 0
-        stack [expr {$x - $side * 0.22}] [expr {$top - 0.16}]
-        stack [expr {$x + $side * 0.22}] [expr {$bottom + 0.16}]
+        device MP$tag pfet $width 0.15 $x [expr {$top - $width / 2.0}] botc 0 viasrc 0 viadrn 0
+        stack [expr {$x - $side * 0.22}] [expr {$top - 0.14}]
+        stack [expr {$x + $side * 0.22}] [expr {$top - $width + 0.14}]
         rect li [expr {$x - 0.165}] [expr {$top + 0.19}] [expr {$x + 0.165}] \
             [expr {$iso + 0.245}]
         mcon $x [expr {$iso + 0.16}]
@@ -352,8 +354,8 @@ proc senseamp::isolation {vdd} {
     }
 
     # Keeper drains to the isolation drains
-    rect li 1.855 [expr {$top - 0.86}] 2.585 [expr {$top - 0.69}]
-    rect li 7.415 [expr {$top - 0.86}] 8.145 [expr {$top - 0.69}]
+    rect li 1.855 [expr {$top - 0.6}] 2.585 [expr {$top - 0.43}]
+    rect li 7.415 [expr {$top - 0.6}] 8.145 [expr {$top - 0.43}]
 
     # Bitlines from the top edge
     rect m2 2.8 [expr {$top - 0.32}] 3.2 $edge

@@ -2,12 +2,11 @@
 .subckt enable_load ISO_N KEEP_N TAIL_N VDD VSS
 
 * WIRING
-* Schematic estimate of one column's wiring on each line, as in the array; to be replaced by
-* the figure extracted from the redrawn column.
-.param wiring = 5f
-Ciso ISO_N VSS {wiring}
-Ckeep KEEP_N VSS {wiring}
-Ctail TAIL_N VSS {wiring}
+* One column's wiring on each line in its extraction (build/extracted/column.spice from
+* `signoff extract signoff/column.toml column`, every capacitor on the net summed)
+Ciso ISO_N VSS 2.20f
+Ckeep KEEP_N VSS 1.97f
+Ctail TAIL_N VSS 1.64f
 
 * TAIL DRIVE
 XMPTD tail_en TAIL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
