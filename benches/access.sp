@@ -228,8 +228,9 @@ Xenable_load13 iso_n_13 keep_n_13 tail_n_13 vdd 0 enable_load
 * STIMULUS
 * Every input through 1 kOhm with 200 ps edges. Reset is released at 0.6 ns and CLK rises at
 * 2.1 ns (50 %) to register a read of row 15 over the reset address 0, then every 12 ns.
-* WLEN rises 4.5 ns after CLK (t_WL). The search moves SAE, and WLEN falls 1 ns and SAE 2 ns
-* after SAE rises.
+* WLEN rises 4.5 ns after CLK (t_WL). The search moves SAE, and WLEN falls 1.5 ns and SAE 2 ns
+* after SAE rises. REN ends each tail, so WLEN stays up 1.5 ns after SAE, as in the whole-macro
+* bench; at 1 ns the tails of a late-resolving read at ss went off before Q had set.
 Vrst_n rst_n_src 0 pwl(0 0 0.5n 0 0.7n {vdd})
 Rrst_n rst_n_src rst_n 1k
 Vclk clk_src 0 pulse(0 {vdd} 2.0n 200p 200p 5.8n 12n)
@@ -348,7 +349,7 @@ while step lt 10
     let cycles = 2
   end
   let sae_start = edge - 100e-12
-  let wlen_width = edge - 5.9e-9
+  let wlen_width = edge - 5.4e-9
   alter @vsae[pulse] = [ 0 $&supply $&sae_start 200e-12 200e-12 1.8e-9 12e-9 ]
   alter @vwlen[pulse] = [ 0 $&supply 6.6e-9 200e-12 200e-12 $&wlen_width 12e-9 ]
   let first_check = edge + 4.5e-9

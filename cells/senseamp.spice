@@ -21,13 +21,14 @@ XMPKL sn KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps
 XMPKR snb KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 
 * LATCH
-* NMOS pair 0.75 um2 and PMOS pair 0.375 um2: three quarters of the first release's area, for
-* a sense node near 15 fF with the offset still inside its budget
-XMNL sn snb tail VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMNR snb sn tail VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58
-XMPL sn snb VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
-XMPR snb sn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58
-* tail as wide as one pair device, so the common source falls fast
+* NMOS pair 1.0 um2 and PMOS pair 0.5 um2 for 26 mV of offset at 3 sigma on the extracted
+* column (ss, 30 samples). Three quarters of that area gave 34 mV.
+XMNL sn snb tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMNR snb sn tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58
+XMPL sn snb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMPR snb sn VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* Tail at three quarters of a pair device. Its gate swings on every read, and a full-width
+* tail gained under 0.01 ns of access at ss for 3 uW more read power.
 XMNT tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * OUTPUT BUFFERS
@@ -41,13 +42,14 @@ XMNST q_set snb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=
 
 * OUTPUT LATCH
 * Q = NOR(q_reset, qb), qb = NOR(q_set, Q): set when snb falls, reset when sn falls, and held
-* while both sense nodes rest high.
-XMPQA q_s q_reset VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.3 ps=4.58 pd=2.3
-XMPQB Q qb q_s VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.3 ad=0.58 ps=2.3 pd=4.58
+* while both sense nodes rest high. Q and qb both swing on every read that changes the data,
+* so the PMOS stacks are 1.5 um, which gained 2 uW against 2.0 um and lost no access time.
+XMPQA q_s q_reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.225 ps=3.58 pd=1.8
+XMPQB Q qb q_s VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.225 ad=0.435 ps=1.8 pd=3.58
 XMNQA Q q_reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 XMNQB Q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
-XMPBA qb_s q_set VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.3 ps=4.58 pd=2.3
-XMPBB qb Q qb_s VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 as=0.3 ad=0.58 ps=2.3 pd=4.58
+XMPBA qb_s q_set VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.225 ps=3.58 pd=1.8
+XMPBB qb Q qb_s VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.225 ad=0.435 ps=1.8 pd=3.58
 XMNBA qb q_set VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 XMNBB qb Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 .ends senseamp

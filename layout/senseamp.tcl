@@ -1,8 +1,10 @@
 namespace eval senseamp {
-    # Width of one latch finger. Each NMOS pair device is two fingers of this width, each PMOS
-    # pair device two of half of it, and the tail two of it: 1.0 to 2.0 for pair devices of
-    # 2.0 to 4.0 um.
-    variable finger 1.5
+    # Width of one latch finger. Each NMOS pair device is two fingers of this width and each
+    # PMOS pair device two of half of it: 1.0 to 2.0 for pair devices of 2.0 to 4.0 um.
+    variable finger 2.0
+
+    # Width of each of the tail's two halves
+    variable tail_finger 1.5
 
     # Rails and ports as drawn, for the column
     variable rails {}
@@ -134,13 +136,13 @@ proc senseamp::strap {x nedge pedge} {
 proc senseamp::latch {} {
     rail VSS 0
     foreach {tag x} {QA 2.28 QB 3.33 BB 6.67 BA 7.72} {
-        column $tag $x 0.65 2.0 1.95 3.95
+        column $tag $x 0.65 1.5 1.95 3.95
     }
     foreach x {2.06 3.55 6.45 7.94} {
         strip $x 0.45 1.3
     }
-    strip 2.06 5.95 6.8
-    strip 7.94 5.95 6.8
+    strip 2.06 5.3 6.8
+    strip 7.94 5.3 6.8
 
     # q_reset and q_set inputs
     foreach {x side} {2.28 -1 7.72 1} {
@@ -202,11 +204,13 @@ proc senseamp::drive {} {
 # that rail.
 proc senseamp::core {vss} {
     variable finger
+    variable tail_finger
     set wn $finger
     set wp [expr {$finger / 2.0}]
+    set wt $tail_finger
     set tail [expr {$vss + 1.3}]
-    set bus [expr {$tail + $wn + 0.5}]
-    set nbottom [expr {$tail + $wn + 1.3}]
+    set bus [expr {$tail + $wt + 0.5}]
+    set nbottom [expr {$tail + $wt + 1.3}]
     set nedge [expr {$nbottom + $wn}]
     set pedge [expr {$nedge + 1.3}]
     set ptop [expr {$pedge + $wp}]
@@ -220,8 +224,8 @@ proc senseamp::core {vss} {
 
     # Tail halves
     foreach {tag x side} {TL 4.0 1 TR 6.0 -1} {
-        device MN$tag nfet $wn 0.15 $x [expr {$tail + $wn / 2.0}] topc 0
-        strip [expr {$x + $side * 0.22}] [expr {$tail + $wn}] [expr {$bus + 0.3}]
+        device MN$tag nfet $wt 0.15 $x [expr {$tail + $wt / 2.0}] topc 0
+        strip [expr {$x + $side * 0.22}] [expr {$tail + $wt}] [expr {$bus + 0.3}]
         strip [expr {$x - $side * 0.22}] [expr {$vss + 0.35}] $tail
     }
     rect m1 2.8 $bus 7.2 [expr {$bus + 0.3}]

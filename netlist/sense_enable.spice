@@ -2,8 +2,9 @@
 .subckt sense_enable REN SAE ISO_N KEEP_N TAIL_N VDD VSS
 
 * INPUT BUFFERS
+* sae_b starts every tail, so its buffer is a 4x: 0.19 ns less access at ss than a 2x
 Xbuf_ren REN VSS VSS VDD VDD ren_b sky130_fd_sc_hd__buf_2
-Xbuf_sae SAE VSS VSS VDD VDD sae_b sky130_fd_sc_hd__buf_2
+Xbuf_sae SAE VSS VSS VDD VDD sae_b sky130_fd_sc_hd__buf_4
 
 * ISOLATION
 * ISO_N = not (REN and not SAE), on 32 isolation gates and the line, about 100 fF. It is taken
