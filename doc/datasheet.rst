@@ -103,15 +103,16 @@ benches/access.sp for the access search). Times are from the rising CLK edge.
      - every bench, and the control logic's timing constraints (logic_slack_slow)
    * - t_SAE, CLK to SAE rising
      - 7.0 ns in the whole-macro bench. The earliest edge that reads right is latest at ss,
-       1.4 V, 0 C, at 5.45 ns (access bench of `signoff run` at commit f186494, extracted
+       1.4 V, 0 C, at 5.59 ns (`signoff sim` of the access bench at commit 4c01e2b, extracted
        column)
      - macro, access
    * - Least WLEN width for a write
      - 2.0 ns (WLEN from 4.5 to 6.5 ns)
      - macro writes a word and its complement with it and reads the word back
    * - WLEN falling
-     - 8.5 ns in the whole-macro bench, with SAE. The access bench lowers WLEN 1 ns after SAE
-       rises and SAE 2 ns after it rises.
+     - 8.5 ns in the whole-macro bench, with SAE. The access bench lowers WLEN 1.5 ns after
+       SAE rises and SAE 2 ns after it rises. REN, which follows WLEN, ends the sense
+       amplifiers' tails, so WLEN must stay high 1.5 ns past SAE at 1.4 V.
      - macro, access
    * - BIAS_EN rising to the first access
      - 5 us, the specification's bound on start-up. The measured start-up is the row
@@ -147,6 +148,76 @@ The share is small. The bias differs by tens of millivolts between the two corne
 millivolt of forward bias lowers the threshold by only about a fifth of a millivolt, so most of
 the process spread remains. The bias raises the read current at every process corner, and most
 at the slow-NMOS corner.
+
+Sense enables and read power
+----------------------------
+
+The sense amplifiers share their enables. One decode of sky130_fd_sc_hd cells at the top level
+(netlist/sense_enable.spice) drives three lines straight across the 16 columns at the sense
+amplifiers, and each column keeps one inverter from TAIL_N to its own tail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Logic
+     - Driver
+     - Load
+   * - ISO_N
+     - not (REN and not SAE): isolation on while a read develops
+     - nand2_8, with an inv_2 on SAE ahead of the SAE buffer
+     - 32 isolation gates (0.7/0.15) and 2.20 fF of wire a column
+   * - KEEP_N
+     - REN or SAE: keepers on outside reads
+     - or2_4
+     - 32 keeper gates (0.84/0.15) and 1.97 fF of wire a column
+   * - TAIL_N
+     - not (SAE and REN): tails on while both are high
+     - nand2_4 on the 4x SAE buffer
+     - 16 tail inverters and 1.64 fF of wire a column
+
+No tail is on in an idle, write, deselected or standby cycle. The isolation is off before any
+tail is on, counted from ISO_N crossing VDD - |Vtp| to the tail gate crossing Vtn, each
+threshold taken at 100 nA x W/L. The whole-macro bench holds that time at the far column at
+0 ps or more at every corner (project row enable_order), and we designed for 50 ps or more.
+The tightest corner is ff at 1.95 V, where VDD - |Vtp| is three quarters of the supply and Vtn
+under a third of it.
+
+Read power at tt, 1.8 V and 20 MHz, reading all 16 bits with every output toggling, is
+183.6 uW against the specification's 200 uW. The split below comes from `make power-split` at
+commit 277b388: the power bench on the whole macro with 16 extracted columns, then a copy of
+its deck with each part of the top level on its own supply (scripts/power_split.py). The input
+drivers' charge counts with the logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget, uW
+     - Extracted column, uW
+   * - 16 columns (bitlines, sense nodes, tail inverters, buffers, output latches, write-driver
+       keepers)
+     - 90
+     - 106.2
+   * - sense enable decode and its three lines, REN and SAE buffers included
+     - 40
+     - 19.6
+   * - decoder, wordlines, dummy row and precharge line
+     - 28
+     - 28.4
+   * - well-bias generator
+     - 14
+     - 16.0
+   * - control logic and clock
+     - 11
+     - 13.5
+   * - total
+     - 183
+     - 183.6
+
+The columns take 16 uW more than budgeted and the decode 20 uW less. The column figure holds
+the bitlines' 26 fF of drawn wire each, which swing fully at 1.8 V, and latch pairs kept at
+4.0/0.25 and 2.0/0.25 for the offset budget (doc/failures.rst).
 
 Results
 -------
@@ -210,18 +281,17 @@ Open items
 
 The rows that are not met, and the findings still open, stand in signoff/pending. In short:
 
-- read_power misses on the extracted column (the figure is in the table), because the bitline,
-  one sense node and five enable nodes of each sense amplifier swing fully on every read at
-  1.8 V. Three attempts are recorded in doc/failures.rst. Decoding the enables once for all 16
-  columns came closest (210 to 220 uW in a copy of the extracted netlist) and was not kept.
-- standby_current, a stretch row, misses, mostly through the sense-amplifier tails and row drivers
-  (standby_periphery).
+- standby_current, a stretch row, misses at 1.32 uA (standby bench at commit 277b388,
+  extracted column), against 1.68 uA in the first release, where the sense-amplifier tails and
+  row drivers took most of it (standby_periphery).
 - column_function is met on the extracted column with the generator's schematic, and the
   generator is not drawn.
 - Two drawn columns side by side put their deep n-wells too close for dnwell.3, so the array needs
   one deep n-well and one ring around all 16 columns (array_well_tiling).
 - The wordline reaches the far column about 1.5 ns after WLEN at ss, 1.4 V, 0 C, and the sense
-  nodes take about 1.3 ns to reset after SAE falls (wordline_delay, senseamp_reset).
+  nodes take about 1.3 ns to reset after SAE falls (wordline_delay, senseamp_reset). Access at
+  ss, 0 C is 7.79 ns against the specification's 8 ns, short of the 7.6 ns aimed for, and most
+  of the rest is that wordline delay.
 
 The bit-failure rate is projected by the model from the kit's threshold mismatch alone. Its read
 failure points lie 16 to 20 sigma out, so the rate says only that mismatch does not fail the cell

@@ -6,14 +6,18 @@ isolated p-well inside a deep n-well, and a replica-sensed generator forward-bia
 when the NMOS are slow.
 
 ```
- A CS WE D CLK RST_N        WLEN SAE            BIAS_EN
-        |                      |  |                |
-  +-----v----------------------v--v--+     +-------v-------+
-  | sram_ctrl (sky130_fd_sc_hd)      |     | wellbias      |
-  +--+---------+---------+-----+-----+     +-------+-------+
-     | a_q     | wl_en   | wen | ren sae           | VPW
-  +--v---------v--+   +--v-----v------------+      |
-  | rowdec        +--->16 columns: precharge <------+
+ A CS WE D CLK RST_N        WLEN SAE                  BIAS_EN
+        |                      |  |                      |
+  +-----v----------------------v--v--+           +-------v-------+
+  | sram_ctrl (sky130_fd_sc_hd)      |           | wellbias      |
+  +--+---------+---------+-----+--+--+           +-------+-------+
+     | a_q     | wl_en   | wen | ren, sa_en              | VPW
+     |         |         |  +--v------------+            |
+     |         |         |  | sense_enable  |            |
+     |         |         |  +--+------------+            |
+     |         |         |     | ISO_N KEEP_N TAIL_N     |
+  +--v---------v--+   +--v-----v------------+            |
+  | rowdec        +--->16 columns: precharge <------------+
   | dummy row     | WL| cells, wdrv, SA+SR   |
   +---------------+   +----------+----------+
                                  | Q[15:0]
