@@ -50,12 +50,8 @@ SETTLED = {"slow": 171.0, "fast": 141.0, "typical": 157.0, "slow_high_r": 176.0}
 
 
 @pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text(HEADER)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
+def run_folder(signoff_folder):
+    return signoff_folder(HEADER)
 
 
 def fake_ngspice(monkeypatch, log):

@@ -55,14 +55,8 @@ def test_figure_must_be_printed_once():
 
 
 @pytest.fixture
-def run_folder(tmp_path, monkeypatch):
-    (tmp_path / "header.spice").write_text(HEADER)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.4")
-    monkeypatch.setenv("SIGNOFF_TEMP", "27")
-    return tmp_path
+def run_folder(signoff_folder):
+    return signoff_folder(HEADER, vdd="1.4", temp="27")
 
 
 def fake_ngspice(monkeypatch, returncode, stdout):
