@@ -129,3 +129,48 @@ error anywhere, the nominal sense-amplifier offset lies within 0.4 mV of zero (t
 and the unselected wordlines peak under 1.1 mV. The highest bias, 250.6 mV with mismatch, falls
 on the slow-NMOS, low-resistance crossing at 1.95 V and 0 C, which fbb_max_mismatch also covers
 in CI at fs, 1.95 V, 0 C.
+
+With the shared sense enables
+-----------------------------
+
+The third run (`make crossings` at commit 277b388) used the redrawn column, with the sense
+enables decoded once at the top level and the full line load in every bench. Every run ended
+with exit 0 and every row was met. The well-bias and cell figures are those of the second run
+to the last digit, since neither block changed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - read_access, ns
+     - nominal offset, mV
+     - sa_hold errors
+     - column_rw errors
+   * - slow_cold
+     - 7.79
+     - -0.35
+     - 0
+     - 0
+   * - fast_hot_low
+     - 6.62
+     - -0.35
+     - 0
+     - 0
+   * - slow_n_low_r_cold
+     - 7.09
+     - -0.35
+     - 0
+     - 0
+   * - slow_n_low_r_hot
+     - 7.09
+     - -0.35
+     - 0
+     - 0
+   * - fast_n_high_r
+     - 7.34
+     - 0.35
+     - 0
+     - 0
+
+The nominal offset is one step of the offset search either side of zero. Access is slowest at
+slow_cold, as in CI's ss corner at 0 C.
