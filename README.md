@@ -27,66 +27,75 @@ when the NMOS are slow.
 
 The datasheet, doc/datasheet.rst, describes the macro, its ports and cycle, and holds every row
 with its curves. The figures below come from `signoff run` on signoff/dorwell_sram.toml and
-signoff/column.toml in the clean-clone CI run at commit 3d05794. "Extracted" means the drawn column
-as Magic extracts it, with its wiring capacitance, and the decoder, well-bias generator and control
-logic from their schematics. The macro, power and standby benches hold all 16 columns extracted,
-and access holds two extracted columns with the other fourteen as the column's transistors plus
-their extracted wiring on the shared lines. Since the generator is not drawn, signoff prints such
-rows as met or missed "on the schematic".
+signoff/column.toml in the clean-clone CI run at commit 81d6a7d, which ended SIGNOFF PASS for
+dorwell_sram and SIGNOFF OPEN for column. "Extracted" means the drawn column as Magic extracts
+it, with its wiring capacitance, and the decoder, sense-enable decode, well-bias generator and
+control logic from their schematics. The macro, power and standby benches hold all 16 columns
+extracted. access holds two extracted columns, and access, sa_offset, sa_hold and column_rw
+hang the other columns' gates on the shared lines as kit transistors with their extracted
+wiring. The generator is not drawn, so no row is signed off on layout alone.
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt | extracted, 16 columns | macro |
 | function | 0 bit errors | 0 at every corner | all | extracted, 16 columns | macro |
-| read_access | 8 ns | 7.66 ns | ss, 1.4 V, 0 C | extracted, 2 columns | access |
+| read_access | 8 ns | 7.79 ns | ss, 1.4 V, 0 C | extracted, 2 columns | access |
 | read_snm_m4s (goal) | 40 mV | 181.5 mV | mean at sf 0 C, sigma at fs 70 C | schematic | cell_mc |
 | write_margin_m4s (goal) | 100 mV | 351.7 mV | mean at fs 0 C, sigma at fs 70 C | schematic | cell_mc |
-| sa_offset | 45 mV at 3 sigma | 22.6 mV | ss, 1.4 V | extracted, 1 column | sa_offset |
+| sa_offset | 45 mV at 3 sigma | 25.5 mV | ss, 1.4 V | extracted, 1 column | sa_offset |
 | well_fbb | 400 mV | 249 mV | fs, 1.95 V, 0 C | schematic | wellbias |
 | bias_startup | 5 us | 0.31 us | fs, 1.4 V, 70 C | schematic | wellbias |
 | bias_overshoot | 30 mV | 0 mV | all | schematic | wellbias |
-| read_power | 200 uW | 241 uW (missed, pending) | tt | extracted, 16 columns | power |
+| read_power | 200 uW | 183.6 uW | tt | extracted, 16 columns | power |
 | model_agreement | 15 mV | -9.8 mV, mean of 30 samples (-9.8 to +0.3 over the corners) | sf, 1.4 V, 0 C | model on the schematic cell | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | | RTL in Icarus | logic_bench |
 | logic_slack_slow | 0 ns | +0.32 ns | ss, -40 C, 1.40 V Liberty | routed | logic_flow |
 | logic_slack_fast | 0 ns | +1.60 ns | ff, -40 C, 1.95 V Liberty | routed | logic_flow |
 | logic_route | 0 | 0 | | routed | logic_flow |
 | column_function | 0 bit errors | 0 at every corner, 1.4 and 1.95 V (pending: generator not drawn) | all | extracted column | column_rw |
-| standby_current (stretch) | 1 uA | 1.68 uA (missed) | ff, 1.4 V, 70 C | extracted, 16 columns | standby |
+| standby_current (stretch) | 1 uA | 1.32 uA (missed) | ff, 1.4 V, 70 C | extracted, 16 columns | standby |
 | bit_failure_rate (stretch) | 1e-6 | 1.8e-61 | sf, 1.4 V, 70 C | model on the schematic cell | model |
 
-The project's own rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma of
-30 samples: 260 mV at fs, 1.95 V, 0 C), its compensation of process (fbb_compensation: slow NMOS
-get 31.9 mV more bias than fast NMOS at 1.4 V, 27 C, and fbb_compensation_high_r: 19.5 mV more at
-slow NMOS with high resistance than at tt), the peaks of the unselected wordlines (under 1.1 mV in
-the access bench and under 13.5 mV over the whole-macro pattern, against 100 mV), the break before
-make between wordline and precharge (wl_pch_overlap: a gap of 227 ps (ff) or more), the output
-latch's hold while a bitline sits at 0 V (sa_hold: 0 errors) and the model's own sampled sigma of
-the read margin (model_read_sigma: 10.1 to 11.1 mV over the corners, no sample runs). The goal
-model_read_sigma_ratio holds that sigma within 0.75 to 1.33 of cell_mc's sigma, and gives 0.76
-(11.1 mV against 14.65 mV at fs). doc/model.rst explains why it sits near its lower bound. The
-goals read_snm_m4s (181.5 mV against 40 mV) and write_margin_m4s (351.7 mV against 100 mV) combine
-the worst mean and the worst sigma over all corners.
+The sense enables are decoded once for the 16 columns (netlist/sense_enable.spice) and run as
+three lines, ISO_N, KEEP_N and TAIL_N, across the columns. Two project rows hold them: the
+isolation is off before the far column's tail turns on (enable_order: 57 ps at ff, up to 366 ps
+at the other corners, against 0 ps or more) and every tail stays off in writes and deselected
+cycles (tail_off: the tail gates peak at 0.02 mV). The macro bench also prints the supply
+current 40 ns after each clock edge, with SAE low, which is at most 13.9 uA (ff), mostly the
+generator. doc/datasheet.rst splits the read power by part (`make power-split`).
 
-The drawn column (layout/column.tcl, `make layout`) measures 10.0 by 173.1 um (1,731 um2). It
+The project's other rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma
+of 30 samples: 260 mV at fs, 1.95 V, 0 C), its compensation of process (fbb_compensation: slow
+NMOS get 31.9 mV more bias than fast NMOS at 1.4 V, 27 C, and fbb_compensation_high_r: 19.5 mV
+more at slow NMOS with high resistance than at tt), the peaks of the unselected wordlines (under
+1.2 mV in the access bench and under 13.5 mV over the whole-macro pattern, against 100 mV), the
+break before make between wordline and precharge (wl_pch_overlap: a gap of 227 ps (ff) or more),
+the output latch's hold while a bitline sits at 0 V (sa_hold: 0 errors) and the model's own
+sampled sigma of the read margin (model_read_sigma: 10.1 to 11.1 mV over the corners, no sample
+runs). The goal model_read_sigma_ratio holds that sigma within 0.75 to 1.33 of cell_mc's sigma,
+and gives 0.76 (11.1 mV against 14.65 mV at fs). doc/model.rst explains why it sits near its
+lower bound. The goals read_snm_m4s and write_margin_m4s combine the worst mean and the worst
+sigma over all corners.
+
+The drawn column (layout/column.tcl, `make layout`) measures 10.0 by 154.25 um (1,542.5 um2). It
 passes DRC in KLayout and Magic and matches its schematic in netgen, and its column_rw bench writes
 and reads one cell with no bit error at every corner and at 1.4 and 1.95 V. That row stands open in
 signoff/pending only because the generator that biases the column's p-well is not drawn.
 
-read_power misses on the extracted column. Three attempts are recorded in doc/failures.rst, and
-the row stays in signoff/pending with its best figure. The stretch rows print their figures and
-gate nothing.
+Access is 7.79 ns against the limit of 8 ns, short of the 7.6 ns aimed for with the shared
+enables. doc/failures.rst records the steps, and the wordline delay that holds most of the rest
+stands in signoff/pending. The stretch rows print their figures and gate nothing.
 
 The crossings of the specification's ranges are in doc/crossings.rst (`make crossings`, outside
-CI). `make macro-extracted` runs the whole macro with all 16 columns extracted at tt and ss, which
-CI's macro bench also does at every corner. Its run at commit a31f04b gave 0 bit errors at both
-corners, a wordline-to-precharge gap of 277 ps at tt and 541 ps at ss, and unselected wordlines
-under 10.4 mV, in about 19 CPU-minutes a corner on a shared machine.
+CI, last run at commit 277b388). `make macro-extracted` runs the whole macro with all 16 columns
+extracted at tt and ss. It was last run in the first release, at commit a31f04b (0 bit errors at
+both corners), and not again for this one, since CI's macro bench holds the same 16 extracted
+columns at every corner.
 
 ## Planted faults
 
 Each is a patch that signoff applies to a copy of the project, and each must turn a passing item
-into a failing one. All four were caught in the CI run above.
+into a failing one. All four were caught in the CI run at commit 81d6a7d.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -119,28 +128,27 @@ the threshold-share run, then regenerates the datasheet's rows and curves from t
 
 ## CPU time
 
-CPU time of each bench in the clean-clone CI run at commit 3d05794, summed over its runs from
+CPU time of each bench in the clean-clone CI run at commit 81d6a7d, summed over its runs from
 each run folder's start to its log's last write (one ngspice process on one core a run, eight at
 a time, no other work on the machine).
 
 | Bench | Runs in the check | CPU time |
 |---|---|---|
-| macro | 5 (every corner) | 94.3 min (19 min a corner) |
-| sa_offset | 150 (30 samples at every corner) | 36.3 min |
-| cell_mc | 400 (40 samples, every corner, 0 and 70 C) | 35.4 min |
-| access | 10 (every corner, 0 and 70 C) | 34.0 min |
-| model | 160 (30 samples at every corner, and 10 runs with no samples) | 26.8 min |
-| wellbias | 380 (20 points and 360 mismatch samples) | 11.2 min |
-| column_rw (signoff/column.toml) | 10 | 6.1 min |
-| power | 1, tt only | 5.5 min |
-| standby | 1, ff only | 3.0 min |
-| sa_hold | 5 | 2.9 min |
-| logic_flow | once | 2.1 min |
-| compensation | 4 operating points, once | 3 s |
+| macro | 5 (every corner) | 50.6 min (10 min a corner) |
+| sa_offset | 150 (30 samples at every corner) | 20.5 min |
+| access | 10 (every corner, 0 and 70 C) | 20.0 min |
+| cell_mc | 400 (40 samples, every corner, 0 and 70 C) | 19.1 min |
+| model | 160 (30 samples at every corner, and 10 runs with no samples) | 14.7 min |
+| wellbias | 380 (20 points and 360 mismatch samples) | 5.0 min |
+| column_rw (signoff/column.toml) | 10 | 3.8 min |
+| power | 1, tt only | 2.3 min |
+| sa_hold | 5 | 1.5 min |
+| logic_flow | once | 0.9 min |
+| standby | 1, ff only | 0.6 min |
+| compensation | 4 operating points, once | under 1 s |
 | logic_bench | once | under 1 s |
 
-The whole of `make check` on that clean clone, `signoff run` on both configurations and the four
-faults included, took 34 minutes on 8 cores and 257 minutes of CPU (user and system), and ended
-SIGNOFF OPEN with the rows in signoff/pending. That is over the 200 CPU-minutes that keep the
-check within CI's 120 minutes on a 2-core machine. The offset search was cut from 148 to 36
-CPU-minutes before this run (doc/failures.rst), and the budget stands open in signoff/pending.
+The whole of `.ci/run` on that clean clone, with an empty HOME and under /usr/bin/time, took
+18 min 40 s on 8 cores and 8,429 CPU-seconds (140 minutes, user and system), within the 200
+CPU-minutes that keep the check inside CI's 120 minutes on a 2-core machine. The first release's
+257 CPU-minutes came from a machine that ran other work beside the check.
