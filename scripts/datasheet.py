@@ -293,6 +293,12 @@ def load_rows(limits_files, project_files):
     return rows
 
 
+def table_cells(line):
+    """The cells of one Markdown table line, where a cell may hold an escaped bar (\\|)."""
+    cells = re.split(r"(?<!\\)\|", line.strip().strip("|"))
+    return [cell.strip().replace("\\|", "|") for cell in cells]
+
+
 def read_table(path):
     """Rows of a signoff table.md, keyed by their Row text."""
     path = Path(path)
@@ -301,13 +307,13 @@ def read_table(path):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip().startswith("|")]
     if len(lines) < 2:
         raise ValueError(f"{path}: no table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = table_cells(lines[0])
     needed = ["Row", "Limit", "Worst", "Unit", "Where", "Status"]
     if any(name not in header for name in needed):
         raise ValueError(f"{path}: header lacks one of {', '.join(needed)}")
     table = {}
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = table_cells(line)
         if len(cells) != len(header):
             raise ValueError(f"{path}: row has {len(cells)} cells, header {len(header)}: {line}")
         entry = dict(zip(header, cells))

@@ -195,6 +195,14 @@ def test_read_table(tmp_path):
     assert table["Model agreement"]["Worst"] == ""
 
 
+def test_read_table_keeps_escaped_bars(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(TABLE + "| ISO_N above VDD - \\|Vtp\\| first | at least 0 | 57 | ps | ff | 57 | 366 | met |\n")
+    table = datasheet.read_table(path)
+    assert table["ISO_N above VDD - |Vtp| first"]["Worst"] == "57"
+    assert datasheet.table_cells("| a \\| b | c |") == ["a | b", "c"]
+
+
 def test_read_table_duplicate_and_missing_fail(tmp_path):
     path = tmp_path / "table.md"
     path.write_text(TABLE + "| Read access time | at most 8 | 7 | ns | tt | 7 | 7 | met |\n")
