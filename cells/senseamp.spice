@@ -10,10 +10,10 @@ XMPTD tail_en TAIL_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.2
 XMNTD tail_en TAIL_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ISOLATION
-* Matched pair. 0.7 um follows the bitline onto a 15 fF sense node within 0.1 ns and keeps
-* ISO_N light, so the isolation turns off ahead of the tails.
-XMPIL BL ISO_N sn VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
-XMPIR BLB ISO_N snb VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
+* Matched pair at 0.7 um rather than 1.0, which lightens ISO_N and put the isolation 16 ps
+* further ahead of the tails at ff, 1.95 V.
+XMPIL BL ISO_N sn VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
+XMPIR BLB ISO_N snb VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
 * KEEPERS
 * hold both sense nodes at VDD outside the read window, against a bitline at 0 V
@@ -28,7 +28,7 @@ XMNR snb sn tail VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.25 as=1.16 ad=1.16 ps=8.5
 XMPL sn snb VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 XMPR snb sn VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58
 * Tail at three quarters of a pair device. Its gate swings on every read, and a full-width
-* tail gained under 0.01 ns of access at ss for 3 uW more read power.
+* tail gained no access time at ss for 2.8 uW more read power.
 XMNT tail tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
 
 * OUTPUT BUFFERS
@@ -43,7 +43,7 @@ XMNST q_set snb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=
 * OUTPUT LATCH
 * Q = NOR(q_reset, qb), qb = NOR(q_set, Q): set when snb falls, reset when sn falls, and held
 * while both sense nodes rest high. Q and qb both swing on every read that changes the data,
-* so the PMOS stacks are 1.5 um, which gained 2 uW against 2.0 um and lost no access time.
+* so the PMOS stacks are 1.5 um, which saved 2.4 uW against 2.0 um and lost no access time.
 XMPQA q_s q_reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.225 ps=3.58 pd=1.8
 XMPQB Q qb q_s VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.225 ad=0.435 ps=1.8 pd=3.58
 XMNQA Q q_reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88

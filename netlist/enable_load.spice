@@ -15,8 +15,8 @@ XMNT VSS tail_en VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 as=0.87 ad=0.87 ps
 
 * ISOLATION
 * An idle column holds its bitlines and sense nodes at VDD.
-XMPIL VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
-XMPIR VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.2 ad=0.2 ps=1.98 pd=1.98
+XMPIL VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
+XMPIR VDD ISO_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.7 l=0.15 as=0.203 ad=0.203 ps=1.98 pd=1.98
 
 * KEEPERS
 XMPKL VDD KEEP_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26

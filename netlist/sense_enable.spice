@@ -7,7 +7,7 @@ Xbuf_ren REN VSS VSS VDD VDD ren_b sky130_fd_sc_hd__buf_2
 Xbuf_sae SAE VSS VSS VDD VDD sae_b sky130_fd_sc_hd__buf_4
 
 * ISOLATION
-* ISO_N = not (REN and not SAE), on 32 isolation gates and the line, about 100 fF. It is taken
+* ISO_N = not (REN and not SAE), on 32 isolation gates and the line, about 75 fF. It is taken
 * from SAE ahead of the buffer, two stages in all against four to each tail, because the
 * isolation is off only at VDD - |Vtp| while a tail is on at Vtn.
 Xsae_n SAE VSS VSS VDD VDD sae_n sky130_fd_sc_hd__inv_2
@@ -18,7 +18,7 @@ Xiso sae_n ren_b VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__nand2_8
 Xkeep ren_b sae_b VSS VSS VDD VDD KEEP_N sky130_fd_sc_hd__or2_4
 
 * TAILS
-* TAIL_N = not (SAE and REN), on 16 local inverters and the line, about 110 fF. SAE sits next
+* TAIL_N = not (SAE and REN), on 16 local inverters and the line, about 80 fF. SAE sits next
 * to the output, so the tails start one gate after sae_b.
 Xtail sae_b ren_b VSS VSS VDD VDD TAIL_N sky130_fd_sc_hd__nand2_4
 .ends sense_enable
