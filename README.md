@@ -124,7 +124,8 @@ kit under PDK_ROOT. The model and the datasheet script use NumPy, SciPy and Matp
 `make macro` builds the logic and runs the whole-macro pattern at tt, and `make BENCH CORNER=c`
 runs one bench at one corner. `make datasheet` runs the access bench over the supply range and
 the threshold-share run, then regenerates the datasheet's rows and curves from the latest
-`make signoff` (or from another run's build/signoff, given as SIGNOFF_RUNS=).
+`make signoff` (or from another run's build/signoff, given as SIGNOFF_RUNS=). `make power-split` runs the
+power bench at tt and splits its read power by part of the top level (scripts/power_split.py).
 
 ## CPU time
 
