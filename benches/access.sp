@@ -158,72 +158,9 @@ Xpch_complement vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 as=4.
 Xpch_equaliser vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03 ad=2.03 ps=14.6 pd=14.6
 
 * SENSE ENABLE LINES
-* The decode drives 16 columns at 2.5 ohm each (10 um of metal1) on every line, and the two
-* drawn columns sit at the far end. Each other column hangs its gates and wiring on its own
-* tap. The drawn columns carry their own extracted wiring.
-Xenable ren sa_en iso_n keep_n tail_n vdd 0 sense_enable
-Riso_n_0 iso_n iso_n_0 2.5
-Riso_n_1 iso_n_0 iso_n_1 2.5
-Riso_n_2 iso_n_1 iso_n_2 2.5
-Riso_n_3 iso_n_2 iso_n_3 2.5
-Riso_n_4 iso_n_3 iso_n_4 2.5
-Riso_n_5 iso_n_4 iso_n_5 2.5
-Riso_n_6 iso_n_5 iso_n_6 2.5
-Riso_n_7 iso_n_6 iso_n_7 2.5
-Riso_n_8 iso_n_7 iso_n_8 2.5
-Riso_n_9 iso_n_8 iso_n_9 2.5
-Riso_n_10 iso_n_9 iso_n_10 2.5
-Riso_n_11 iso_n_10 iso_n_11 2.5
-Riso_n_12 iso_n_11 iso_n_12 2.5
-Riso_n_13 iso_n_12 iso_n_13 2.5
-Riso_n_14 iso_n_13 iso_n_14 2.5
-Riso_n_15 iso_n_14 iso_n_15 2.5
-Rkeep_n_0 keep_n keep_n_0 2.5
-Rkeep_n_1 keep_n_0 keep_n_1 2.5
-Rkeep_n_2 keep_n_1 keep_n_2 2.5
-Rkeep_n_3 keep_n_2 keep_n_3 2.5
-Rkeep_n_4 keep_n_3 keep_n_4 2.5
-Rkeep_n_5 keep_n_4 keep_n_5 2.5
-Rkeep_n_6 keep_n_5 keep_n_6 2.5
-Rkeep_n_7 keep_n_6 keep_n_7 2.5
-Rkeep_n_8 keep_n_7 keep_n_8 2.5
-Rkeep_n_9 keep_n_8 keep_n_9 2.5
-Rkeep_n_10 keep_n_9 keep_n_10 2.5
-Rkeep_n_11 keep_n_10 keep_n_11 2.5
-Rkeep_n_12 keep_n_11 keep_n_12 2.5
-Rkeep_n_13 keep_n_12 keep_n_13 2.5
-Rkeep_n_14 keep_n_13 keep_n_14 2.5
-Rkeep_n_15 keep_n_14 keep_n_15 2.5
-Rtail_n_0 tail_n tail_n_0 2.5
-Rtail_n_1 tail_n_0 tail_n_1 2.5
-Rtail_n_2 tail_n_1 tail_n_2 2.5
-Rtail_n_3 tail_n_2 tail_n_3 2.5
-Rtail_n_4 tail_n_3 tail_n_4 2.5
-Rtail_n_5 tail_n_4 tail_n_5 2.5
-Rtail_n_6 tail_n_5 tail_n_6 2.5
-Rtail_n_7 tail_n_6 tail_n_7 2.5
-Rtail_n_8 tail_n_7 tail_n_8 2.5
-Rtail_n_9 tail_n_8 tail_n_9 2.5
-Rtail_n_10 tail_n_9 tail_n_10 2.5
-Rtail_n_11 tail_n_10 tail_n_11 2.5
-Rtail_n_12 tail_n_11 tail_n_12 2.5
-Rtail_n_13 tail_n_12 tail_n_13 2.5
-Rtail_n_14 tail_n_13 tail_n_14 2.5
-Rtail_n_15 tail_n_14 tail_n_15 2.5
-Xenable_load0 iso_n_0 keep_n_0 tail_n_0 vdd 0 enable_load
-Xenable_load1 iso_n_1 keep_n_1 tail_n_1 vdd 0 enable_load
-Xenable_load2 iso_n_2 keep_n_2 tail_n_2 vdd 0 enable_load
-Xenable_load3 iso_n_3 keep_n_3 tail_n_3 vdd 0 enable_load
-Xenable_load4 iso_n_4 keep_n_4 tail_n_4 vdd 0 enable_load
-Xenable_load5 iso_n_5 keep_n_5 tail_n_5 vdd 0 enable_load
-Xenable_load6 iso_n_6 keep_n_6 tail_n_6 vdd 0 enable_load
-Xenable_load7 iso_n_7 keep_n_7 tail_n_7 vdd 0 enable_load
-Xenable_load8 iso_n_8 keep_n_8 tail_n_8 vdd 0 enable_load
-Xenable_load9 iso_n_9 keep_n_9 tail_n_9 vdd 0 enable_load
-Xenable_load10 iso_n_10 keep_n_10 tail_n_10 vdd 0 enable_load
-Xenable_load11 iso_n_11 keep_n_11 tail_n_11 vdd 0 enable_load
-Xenable_load12 iso_n_12 keep_n_12 tail_n_12 vdd 0 enable_load
-Xenable_load13 iso_n_13 keep_n_13 tail_n_13 vdd 0 enable_load
+* The decode and its lines across 16 columns (enable_lines), with the two drawn columns on the
+* last two taps
+xlines ren sa_en iso_n_14 keep_n_14 tail_n_14 iso_n_15 keep_n_15 tail_n_15 vdd 0 enable_lines
 
 * STIMULUS
 * Every input through 1 kOhm with 200 ps edges. Reset is released at 0.6 ns and CLK rises at
@@ -316,7 +253,7 @@ Rsae sae_src sae 1k
 .control
 set num_threads=1
 option klu
-save v(clk) v(sae) v(xenable.sae_b) v(vpw) v(q_zero) v(q_one)
+save v(clk) v(sae) v(xlines.xenable.sae_b) v(vpw) v(q_zero) v(q_one)
 save v(zero_bl) v(zero_blb) v(one_bl) v(one_blb)
 save v(xzero.xsa.sn) v(xzero.xsa.snb) v(xone.xsa.sn) v(xone.xsa.snb)
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
@@ -362,7 +299,7 @@ while step lt 10
 
   * FIRST READS
   * Q is judged 2.5 ns after SAE falls, once both sense nodes are back at VDD. The sense enable
-  * is SAE after the decode's input buffer (xenable.sae_b), which starts ISO_N and TAIL_N: t_sense
+  * is SAE after the decode's input buffer (xlines.xenable.sae_b), which starts ISO_N and TAIL_N: t_sense
   * and the bitline splits are taken where it rises through half supply.
   let half = 0.5 * supply
   let high = 0.8 * supply
@@ -379,11 +316,11 @@ while step lt 10
   let snb_zero = sentinel
   let sn_one = sentinel
   let snb_one = sentinel
-  meas tran t_sense when v(xenable.sae_b)=$&half rise=1
-  meas tran bl_zero find v(zero_bl) when v(xenable.sae_b)=$&half rise=1
-  meas tran blb_zero find v(zero_blb) when v(xenable.sae_b)=$&half rise=1
-  meas tran bl_one find v(one_bl) when v(xenable.sae_b)=$&half rise=1
-  meas tran blb_one find v(one_blb) when v(xenable.sae_b)=$&half rise=1
+  meas tran t_sense when v(xlines.xenable.sae_b)=$&half rise=1
+  meas tran bl_zero find v(zero_bl) when v(xlines.xenable.sae_b)=$&half rise=1
+  meas tran blb_zero find v(zero_blb) when v(xlines.xenable.sae_b)=$&half rise=1
+  meas tran bl_one find v(one_bl) when v(xlines.xenable.sae_b)=$&half rise=1
+  meas tran blb_one find v(one_blb) when v(xlines.xenable.sae_b)=$&half rise=1
   meas tran q_zero_end find v(q_zero) at=$first
   meas tran q_one_end find v(q_one) at=$first
   meas tran sn_zero find v(xzero.xsa.sn) at=$first

@@ -44,73 +44,10 @@ xwen_driver wen_in 0 0 vdd vdd wen sky130_fd_sc_hd__buf_4
 xd_driver d_in 0 0 vdd vdd d sky130_fd_sc_hd__buf_2
 
 * SENSE ENABLE LINES
-* The decode drives 16 columns at 2.5 ohm each (10 um of metal1) on every line, and the drawn
-* column sits at the far end. Each other column hangs its gates and wiring on its own tap, and
-* the drawn column carries its own extracted wiring.
-xenable ren_in sae_in iso_n keep_n tail_n vdd 0 sense_enable
-riso_n_0 iso_n iso_n_0 2.5
-riso_n_1 iso_n_0 iso_n_1 2.5
-riso_n_2 iso_n_1 iso_n_2 2.5
-riso_n_3 iso_n_2 iso_n_3 2.5
-riso_n_4 iso_n_3 iso_n_4 2.5
-riso_n_5 iso_n_4 iso_n_5 2.5
-riso_n_6 iso_n_5 iso_n_6 2.5
-riso_n_7 iso_n_6 iso_n_7 2.5
-riso_n_8 iso_n_7 iso_n_8 2.5
-riso_n_9 iso_n_8 iso_n_9 2.5
-riso_n_10 iso_n_9 iso_n_10 2.5
-riso_n_11 iso_n_10 iso_n_11 2.5
-riso_n_12 iso_n_11 iso_n_12 2.5
-riso_n_13 iso_n_12 iso_n_13 2.5
-riso_n_14 iso_n_13 iso_n_14 2.5
-riso_n_15 iso_n_14 iso_n_15 2.5
-rkeep_n_0 keep_n keep_n_0 2.5
-rkeep_n_1 keep_n_0 keep_n_1 2.5
-rkeep_n_2 keep_n_1 keep_n_2 2.5
-rkeep_n_3 keep_n_2 keep_n_3 2.5
-rkeep_n_4 keep_n_3 keep_n_4 2.5
-rkeep_n_5 keep_n_4 keep_n_5 2.5
-rkeep_n_6 keep_n_5 keep_n_6 2.5
-rkeep_n_7 keep_n_6 keep_n_7 2.5
-rkeep_n_8 keep_n_7 keep_n_8 2.5
-rkeep_n_9 keep_n_8 keep_n_9 2.5
-rkeep_n_10 keep_n_9 keep_n_10 2.5
-rkeep_n_11 keep_n_10 keep_n_11 2.5
-rkeep_n_12 keep_n_11 keep_n_12 2.5
-rkeep_n_13 keep_n_12 keep_n_13 2.5
-rkeep_n_14 keep_n_13 keep_n_14 2.5
-rkeep_n_15 keep_n_14 keep_n_15 2.5
-rtail_n_0 tail_n tail_n_0 2.5
-rtail_n_1 tail_n_0 tail_n_1 2.5
-rtail_n_2 tail_n_1 tail_n_2 2.5
-rtail_n_3 tail_n_2 tail_n_3 2.5
-rtail_n_4 tail_n_3 tail_n_4 2.5
-rtail_n_5 tail_n_4 tail_n_5 2.5
-rtail_n_6 tail_n_5 tail_n_6 2.5
-rtail_n_7 tail_n_6 tail_n_7 2.5
-rtail_n_8 tail_n_7 tail_n_8 2.5
-rtail_n_9 tail_n_8 tail_n_9 2.5
-rtail_n_10 tail_n_9 tail_n_10 2.5
-rtail_n_11 tail_n_10 tail_n_11 2.5
-rtail_n_12 tail_n_11 tail_n_12 2.5
-rtail_n_13 tail_n_12 tail_n_13 2.5
-rtail_n_14 tail_n_13 tail_n_14 2.5
-rtail_n_15 tail_n_14 tail_n_15 2.5
-xenable_load0 iso_n_0 keep_n_0 tail_n_0 vdd 0 enable_load
-xenable_load1 iso_n_1 keep_n_1 tail_n_1 vdd 0 enable_load
-xenable_load2 iso_n_2 keep_n_2 tail_n_2 vdd 0 enable_load
-xenable_load3 iso_n_3 keep_n_3 tail_n_3 vdd 0 enable_load
-xenable_load4 iso_n_4 keep_n_4 tail_n_4 vdd 0 enable_load
-xenable_load5 iso_n_5 keep_n_5 tail_n_5 vdd 0 enable_load
-xenable_load6 iso_n_6 keep_n_6 tail_n_6 vdd 0 enable_load
-xenable_load7 iso_n_7 keep_n_7 tail_n_7 vdd 0 enable_load
-xenable_load8 iso_n_8 keep_n_8 tail_n_8 vdd 0 enable_load
-xenable_load9 iso_n_9 keep_n_9 tail_n_9 vdd 0 enable_load
-xenable_load10 iso_n_10 keep_n_10 tail_n_10 vdd 0 enable_load
-xenable_load11 iso_n_11 keep_n_11 tail_n_11 vdd 0 enable_load
-xenable_load12 iso_n_12 keep_n_12 tail_n_12 vdd 0 enable_load
-xenable_load13 iso_n_13 keep_n_13 tail_n_13 vdd 0 enable_load
-xenable_load14 iso_n_14 keep_n_14 tail_n_14 vdd 0 enable_load
+* The decode and its lines across 16 columns (enable_lines), with the drawn column on the far
+* tap and column 14's gates and wiring on the one before it
+xlines ren_in sae_in iso_n_14 keep_n_14 tail_n_14 iso_n_15 keep_n_15 tail_n_15 vdd 0 enable_lines
+xload14 iso_n_14 keep_n_14 tail_n_14 vdd 0 enable_load
 
 * IDLE WORDLINES
 * held low by one driver through 100 ohm each
