@@ -153,3 +153,7 @@ The whole of `.ci/run` on that clean clone, with an empty HOME and under /usr/bi
 18 min 40 s on 8 cores and 8,429 CPU-seconds (140 minutes, user and system), within the 200
 CPU-minutes that keep the check inside CI's 120 minutes on a 2-core machine. The first release's
 257 CPU-minutes came from a machine that ran other work beside the check.
+
+A second clean-clone run at commit 595a41e, after the benches' enable lines moved into one
+subcircuit (netlist/enable_load.spice), gave every row the same figure and ended the same way,
+in 19 min 55 s and 8,974 CPU-seconds (150 minutes).
