@@ -3,6 +3,7 @@ PDK ?= sky130A
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/dorwell_sram.toml
 COLUMN_CONFIG := signoff/column.toml
+WELLBIAS_CONFIG := signoff/wellbias.toml
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -37,11 +38,16 @@ build/gds/column.gds: layout/column.tcl layout/bitcell.tcl layout/precharge.tcl 
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/gds/column.log 2>&1 || { tail -20 build/gds/column.log; exit 1; }
 	test -f $@
 
-layout: build/gds/column.gds
+build/gds/wellbias.gds: layout/wellbias.tcl | kit
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wellbias.tcl > build/gds/wellbias.log 2>&1 || { tail -20 build/gds/wellbias.log; exit 1; }
+	test -f $@
 
-# The datasheet's picture of the drawn column
-doc/column.png: build/gds/column.gds scripts/column_png.py
-	klayout -zz -r scripts/column_png.py
+layout: build/gds/column.gds build/gds/wellbias.gds
+
+# The datasheet's pictures of the drawn blocks
+doc/column.png doc/wellbias.png: doc/%.png: build/gds/%.gds scripts/layout_png.py
+	klayout -zz -rd cell=$* -r scripts/layout_png.py
 
 # LEVELS
 levels:
@@ -59,6 +65,7 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 signoff: ctrl layout pending
+	signoff run $(WELLBIAS_CONFIG)
 	signoff run $(COLUMN_CONFIG)
 	signoff run $(CONFIG)
 

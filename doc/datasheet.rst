@@ -23,7 +23,7 @@ datasheet is untrimmed.
    :width: 700px
 
    The critical column as drawn (layout/column.tcl, built into build/gds/column.gds and imaged by
-   scripts/column_png.py), on its side. From left to right: precharge, the top edge dummy, 16
+   scripts/layout_png.py), on its side. From left to right: precharge, the top edge dummy, 16
    bitcells and the bottom edge dummy inside the deep n-well and its ring, then the write driver,
    sense amplifier and output latch on the substrate.
 

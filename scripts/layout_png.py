@@ -1,4 +1,4 @@
-"""Draw build/gds/column.gds lying on its side into doc/column.png (klayout -zz -r)."""
+"""Draw a block's GDS into doc/CELL.png (klayout -zz -rd cell=CELL -r scripts/layout_png.py)."""
 
 import pya
 
@@ -12,13 +12,23 @@ LAYERS = {  # GDS layer/datatype: colour, shown from the bottom up
     (68, 20): 0x3C78DC,  # met1
     (69, 20): 0xDC8CDC,  # met2
     (70, 20): 0x40C8C8,  # met3
+    (89, 44): 0xF0A040,  # MIM top plate
+    (71, 20): 0xA0A0A0,  # met4
 }
 
+# The column lies on its side; each view is width x height in pixels
+VIEWS = {"column": (True, 1400, 110), "wellbias": (False, 700, 0)}
+
 layout = pya.Layout()
-layout.read(str(ROOT / "build/gds/column.gds"))
+layout.read(str(ROOT / f"build/gds/{cell}.gds"))
 top = layout.top_cell()
 top.flatten(True)
-top.transform(pya.Trans(pya.Trans.R90))
+turned, width, height = VIEWS[cell]
+if turned:
+    top.transform(pya.Trans(pya.Trans.R90))
+if not height:
+    box = top.bbox()
+    height = round(width * box.height() / box.width())
 
 view = pya.LayoutView()
 index = view.create_layout(False)
@@ -37,4 +47,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(str(ROOT / "doc/column.png"), 1400, 110)
+view.save_image(str(ROOT / f"doc/{cell}.png"), width, height)
