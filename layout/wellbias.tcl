@@ -107,7 +107,7 @@ proc wellbias::drive {} {
     set flat {topc 0 botc 0 viagate 0}
     device enable_n nfet 0.42 0.15 0 0 {*}$flat
     device clamp nfet 0.42 0.15 2.5 0 {*}$flat
-    device follower nfet 1 2 8.0 0 nf 2 topc 1 botc 0
+    device follower nfet 1 4 8.0 0 nf 2 topc 1 botc 0
     device enable_p pfet 0.42 0.15 0 4.0 {*}$flat
     device header pfet 2 0.15 2.5 4.0 {*}$flat
 
@@ -128,9 +128,9 @@ proc wellbias::drive {} {
     rect li 0.6 1.915 2.5 2.085
 
     # VSS rail and substrate tap
-    rect psubdiff -1.2 -2.75 10.6 -2.25
-    rect li -1.2 -2.65 10.6 -2.35
-    rect m1 -1.2 -2.75 10.6 -2.25
+    rect psubdiff -1.2 -2.75 11.6 -2.25
+    rect li -1.2 -2.65 11.6 -2.35
+    rect m1 -1.2 -2.75 11.6 -2.25
     strap -0.22 -2.25 -0.21
     strap 2.28 -2.25 -0.21
 
@@ -142,18 +142,19 @@ proc wellbias::drive {} {
     rect m2 -1.2 -1.16 8.16 -0.84
 
     # supply
-    strap 5.71 -1.7 -0.5
-    strap 10.29 -1.7 -0.5
-    via 5.71 -1.7
-    via 10.29 -1.7
-    rect m2 5.55 -1.86 11.36 -1.54
+    # The right-hand strap runs on down out of the cell, to the supply line below.
+    strap 3.71 -1.7 -0.5
+    strap 12.29 -1.7 -0.5
+    via 3.71 -1.7
+    via 12.29 -1.7
+    rect m2 3.55 -1.86 12.45 -1.54
     strap 2.72 5.0 5.3
     via 2.72 5.3
-    rect m2 2.56 5.14 11.36 5.46
-    rect m2 11.04 -1.86 11.36 5.46
+    rect m2 2.56 5.14 10.26 5.46
+    rect m2 9.94 -1.86 10.26 5.46
 
     # sense
-    rect m1 5.875 0.66 10.125 0.89
+    rect m1 3.875 0.66 12.125 0.89
 
     # VDD rail and n-well tap
     rect nwell -1.2 2.7 3.8 6.9
@@ -164,7 +165,7 @@ proc wellbias::drive {} {
     strap 2.28 5.0 5.85
 
     # Tap contacts
-    for {set x -1.0} {$x < 10.4} {set x [expr {$x + 0.5}]} {
+    for {set x -1.0} {$x < 11.4} {set x [expr {$x + 0.5}]} {
         rect psubdiffcont $x -2.585 [expr {$x + 0.17}] -2.415
         rect viali $x -2.585 [expr {$x + 0.17}] -2.415
     }
@@ -177,8 +178,8 @@ proc wellbias::drive {} {
     set drive_pins {
         EN m1 -1.16 1.84 -0.84 2.16
         VPW m2 -1.2 -1.16 -0.8 -0.84
-        supply m2 11.04 -1.86 11.36 5.46
-        sense m1 5.875 0.66 10.125 0.89
+        supply m1 12.175 -1.7 12.405 -0.5
+        sense m1 3.875 0.66 12.125 0.89
         VDD m1 -1.2 5.85 3.8 6.35
         VSS m1 -1.2 -2.75 10.6 -2.25
     }
@@ -622,7 +623,7 @@ proc wellbias::generator {} {
     # Bus
     set left -7.3
     foreach {net y x0 x1} [list VSS 0.6 $left 42.96 VDD 1.3 $left 18.63 VPW 2.0 $left 42.13 \
-            supply 2.7 14.57 43.73 tap 3.4 16.27 74.53 sense 4.1 16.97 75.33] {
+            supply 2.7 15.66 43.73 tap 3.4 16.27 74.53 sense 4.1 16.97 75.33] {
         rect m2 $x0 [expr {$y - 0.15}] $x1 [expr {$y + 0.15}]
     }
 
@@ -636,9 +637,8 @@ proc wellbias::generator {} {
     via 0.7 1.3
     down 8.5 0.6 5.5
     via 8.5 0.6
-    via 14.7 6.55
-    down 14.7 2.7 6.55
-    via 14.7 2.7
+    down 15.79 2.7 6.55
+    via 15.79 2.7
     via 2.5 10.25
     across 10.25 $left 2.66
     down 13.0 9.14 16.0

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Run each block's shortest bench once at the crossings of the specification's ranges."""
+"""Run each block's shortest bench once at the crossings of the specification's ranges.
+
+Named benches on the command line run alone (python3 scripts/crossings.py wellbias).
+"""
 
 import subprocess
 import sys
@@ -49,12 +52,17 @@ def configuration(name):
     return path.relative_to(ROOT)
 
 
-def main():
+def main(benches):
+    runs = [run for run in RUNS if not benches or run[1] in benches]
+    unknown = set(benches) - {run[1] for run in RUNS}
+    if unknown:
+        print(f"no crossing run for {', '.join(sorted(unknown))}")
+        return 1
     OUT.mkdir(parents=True, exist_ok=True)
-    configs = {name: configuration(name) for name in {run[0] for run in RUNS}}
+    configs = {name: configuration(name) for name in {run[0] for run in runs}}
     failed = 0
     report = []
-    for name, bench, extra in RUNS:
+    for name, bench, extra in runs:
         for corner in CROSSINGS:
             folder = OUT / f"{bench}_{corner}"
             command = ["signoff", "sim", str(configs[name]), bench, "--corner", corner, "--out", str(folder.relative_to(ROOT))]
@@ -72,4 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
