@@ -174,3 +174,53 @@ to the last digit, since neither block changed.
 
 The nominal offset is one step of the offset search either side of zero. Access is slowest at
 slow_cold, as in CI's ss corner at 0 C.
+
+With the drawn generator
+------------------------
+
+The fourth run (`python3 scripts/crossings.py wellbias` at commit b49098f) ran the wellbias bench
+alone at the five crossings, with the extracted generator. Every run ended with exit 0 and
+every row was met. The other blocks were not run again here; CI runs them at its own corners
+with the extracted generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - well_fbb, mV
+     - fbb_max_mismatch, mV
+     - bias_startup, us
+     - bias_overshoot, mV
+   * - slow_cold
+     - 214.5
+     - 229.4
+     - 0.31
+     - 0.41
+   * - fast_hot_low
+     - 161.9
+     - 176.4
+     - 0.21
+     - 0.13
+   * - slow_n_low_r_cold
+     - 223.4
+     - 237.8
+     - 0.23
+     - 0.12
+   * - slow_n_low_r_hot
+     - 223.4
+     - 237.8
+     - 0.23
+     - 0.12
+   * - fast_n_high_r
+     - 151.4
+     - 166.3
+     - 0.25
+     - 3.19
+
+The generator's highest bias with mismatch at 0 C and 1.95 V, mean plus 3 sigma of 30 samples
+on the extracted generator, is 249.0 mV at fs with high resistance (CI, commit b49098f) and
+237.8 mV at fs with low resistance (the slow_n_low_r crossings, which are the fs_low_r corner of
+signoff/wellbias.toml at 1.95 V). High resistance stays the worse of the two, as on the
+schematic, and both keep more than 150 mV below the 400 mV ceiling. The first drawn follower,
+two fingers of 1.0/2.0, overshot by 32.7 mV at fast_n_high_r on the same bench, which
+doc/failures.rst records.

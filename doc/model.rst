@@ -73,9 +73,10 @@ the transistors and from the model.
 Results
 -------
 
-All figures come from the model fitted to the schematic cell (bitcell and wellbias
-schematics, with junction areas). The agreement is the mean over 30 samples at the corner's
-temperature, printed by ``signoff sim signoff/dorwell_sram.toml model --corner C``. The
+All figures come from the model fitted to the schematic cell (the bitcell's schematic, with
+junction areas) beside the extracted generator. The agreement is the mean over 30 samples at the
+corner's temperature, from the clean-clone CI run at commit b49098f, which runs
+``signoff sim signoff/dorwell_sram.toml model --corner C`` at each corner. The
 other columns come from the runs with no samples at 0 and 70 C, printed by the same command
 with ``--samples 0``, and show the worse of the two temperatures. The nominal error is the
 model's read margin less the transistors' on the cell without mismatch, and the two trips
@@ -84,14 +85,16 @@ are the write margins of the model and of the transistors (cell_mc's transient).
 ====== ========== ============= ============== ============= =============== ==========
 Corner Agreement  Nominal error Model sigma    Model trip    Transistor trip bfr
 ====== ========== ============= ============== ============= =============== ==========
-tt     -5.1 mV    -8.1 mV       10.4 mV        554.8 mV      546.0 mV        2.3e-78
-ss     -7.1 mV    -8.7 mV       10.5 mV        541.4 mV      530.5 mV        5.0e-79
-ff     -1.9 mV    -5.4 mV       10.5 mV        572.9 mV      564.5 mV        2.2e-76
-sf     -9.8 mV    -7.7 mV       10.3 mV        644.8 mV      631.2 mV        1.8e-61
-fs     +0.3 mV    -2.2 mV       11.1 mV        471.8 mV      464.7 mV        2.7e-88
+tt     -5.5 mV    -8.1 mV       10.5 mV        553.6 mV      544.9 mV        1.8e-78
+ss     -7.3 mV    -8.6 mV       10.5 mV        540.1 mV      529.3 mV        3.1e-79
+ff     -2.1 mV    -6.8 mV       10.5 mV        572.7 mV      564.4 mV        9.0e-76
+sf     -9.4 mV    -7.8 mV       10.3 mV        643.8 mV      630.2 mV        6.5e-62
+fs     -0.1 mV    -1.7 mV       11.2 mV        470.5 mV      463.8 mV        1.0e-87
 ====== ========== ============= ============== ============= =============== ==========
 
-The standard error of bfr, printed as bfr_error, is 11 to 46 % of its value.
+The columns other than the agreement come from the same command with ``--samples 0`` at
+commit b49098f, outside CI. The standard error of bfr, printed as bfr_error, is 12 to 25 % of
+its value.
 
 The specification holds the agreement within 15 mV. The model reads up to 10 mV low, and
 the error spreads by 1.0 to 3.2 mV (sigma) over the 30 samples of a corner. Most of it comes
@@ -112,45 +115,57 @@ cell at 1.4 V.
 Model sigma against cell_mc
 ---------------------------
 
-The goal model_read_sigma_ratio holds the model's worst sigma (11.12 mV, fs, 0 C) within
-0.75 to 1.33 of cell_mc's worst, which lies at fs, 70 C. There
-``signoff sim signoff/dorwell_sram.toml cell_mc --corner fs`` gives 14.65 mV from the
-schematic, so the ratio is 0.76.
+The goal model_read_sigma_ratio holds the model's worst sigma within 0.75 to 1.33 of cell_mc's
+worst. In the CI run at commit b49098f the model's worst is 11.15 mV (fs, 0 C) and cell_mc's
+11.43 mV (fs, 70 C), so the ratio is 0.98.
 
-Most of the gap lies in cell_mc's draws, not in the model. Fitted on each sample cell, the
-model follows the transistors' spread (tt: 13.0 against 13.2 mV over 30 samples). At fs,
-70 C, a 20 mV threshold step moves the model's lobes 2 to 6 % less than the transistors'
-for a pull-down or a pass gate, and 0.5 mV more for a pull-up. With the kit's sigmas and
-free Gaussian draws these steps give a sigma of 11.0 mV for the model and 11.5 mV for the
-transistors. cell_mc draws from the seeds 1 to 40 at every corner and temperature. Over
-those 40 cells the six thresholds spread 0.87 to 1.21 times the kit's sigma, and the
-pull-down and pass gate of side qb correlate by -0.54. The transistors' steps applied to
-these draws give 14.7 mV, which is what cell_mc prints.
+While the generator was a schematic, cell_mc gave 14.65 mV at fs, 70 C and the ratio was 0.76.
+Most of that gap lay in cell_mc's draws, not in the model. Fitted on each sample cell, the model
+follows the transistors' spread (tt: 13.0 against 13.2 mV over 30 samples). At fs, 70 C, a
+20 mV threshold step moves the model's lobes 2 to 6 % less than the transistors' for a
+pull-down or a pass gate, and 0.5 mV more for a pull-up. With the kit's sigmas and free
+Gaussian draws these steps give a sigma of 11.0 mV for the model and 11.5 mV for the
+transistors. cell_mc draws from the seeds 1 to 40 at every corner and temperature, and over
+those 40 cells the six thresholds then spread 0.87 to 1.21 times the kit's sigma, with the
+pull-down and pass gate of side qb correlated by -0.54. The transistors' steps applied to those
+draws gave 14.7 mV.
+
+The deck now holds the generator's extraction, whose devices differ in number and order from
+its schematic, and we take that to be why the same seeds now put other draws on the cell's six
+transistors. The cell, its model and the seeds are unchanged, and cell_mc's 11.43 mV lies near
+the 11.5 mV of free draws. The same bench on today's generator schematic, whose settled bias
+equals the extraction's, gives 9.52 mV at fs (``signoff sim signoff/dorwell_sram.toml cell_mc
+--corner fs --schematic`` at commit b49098f, outside CI), so the sigma moves with the
+generator's netlist and not with its bias. The sense amplifier's offset moved the same way, from 25.5 to
+19.9 mV at ss over its 30 samples. Both show how far a sigma from 30 or 40 fixed draws can move.
 
 Planted fault in the generator
 ------------------------------
 
-tests/faults/replica_load_tenth.patch draws the generator's replica load at a tenth of its
-length. CI catches it on well_fbb, and the model reads the raised bias as well. We ran
+tests/faults/replica_load_tenth.patch cuts the generator's replica load to one of its six unit
+segments, in the schematic and the layout. CI catches it on well_fbb, and the model reads the
+raised bias as well. At commit b49098f we ran
 ``signoff sim signoff/dorwell_sram.toml model --corner C --samples 0`` at every corner on a
-patched copy and on the clean project. The bias at 1.4 V rises to about 290 to 305 mV at every
-corner (wellbias bench). The model's mean read margin falls by 6 to 20 mV and its mean write
-margin rises by 13 to 20 mV (0 C), so the failure rate rises at four corners. At fs the clean rate is
-bounded by the write trip, which the fault helps, and the rate falls slightly.
+patched copy (layout rebuilt with `make layout`) and on the clean project. The settled bias at
+1.4 V rises to 425 to 433 mV at 70 C and 582 to 588 mV at 0 C in every corner (wellbias bench,
+CI's fault run). The model's mean read margin at 0 C falls by 35 to 67 mV and its mean write
+margin rises by 58 to 65 mV, so the failure rate rises at every corner.
 
 ====== =================================== ================== ==================
 Corner Model mean read margin, clean/fault bfr, clean          bfr, fault
 ====== =================================== ================== ==================
-tt     277.8 / 270.4 mV (0 C)              2.3e-78            3.6e-75 (70 C)
-ss     281.3 / 275.1 mV (0 C)              5.0e-79            1.3e-78 (70 C)
-ff     274.1 / 261.4 mV (0 C)              2.2e-76            1.5e-70 (70 C)
-sf     233.4 / 213.9 mV (0 C)              1.8e-61 (70 C)     2.6e-54 (70 C)
-fs     317.0 / 309.4 mV (0 C)              2.7e-88 (70 C)     1.0e-89
+tt     278.4 / 228.4 mV (0 C)              1.8e-78            1.4e-60
+ss     281.9 / 239.4 mV (0 C)              3.1e-79            4.7e-67
+ff     273.4 / 215.9 mV (0 C)              9.0e-76            5.4e-55
+sf     233.9 / 166.8 mV (0 C)              6.5e-62 (70 C)     6.2e-36
+fs     317.8 / 282.6 mV (0 C)              1.0e-87 (70 C)     4.7e-82
 ====== =================================== ================== ==================
 
 The bfr columns give the worse of 0 and 70 C, marked where it is 70 C. At sf, the worst
-corner, the read failure point moves from 16.8 to 15.7 sigma and the projected rate rises by
-seven orders.
+corner, the read failure point moves from 16.6 to 12.6 sigma and the projected rate rises by 26
+orders. The earlier form of this fault, a load of a tenth of its length on the schematic
+generator, raised the bias to 290 to 305 mV at 1.4 V and moved the rate at sf from 1.8e-61 to
+2.6e-54.
 
 CPU time
 --------

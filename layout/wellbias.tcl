@@ -1,5 +1,5 @@
 namespace eval wellbias {
-    # Pins of each block as drawn, {net layer x0 y0 x1 y1} in um, for the assembly
+    # Pins of each block as drawn, {net layer x0 y0 x1 y1} in um
     variable drive_pins {}
     variable replica_pins {}
     variable resistor_pins {}
@@ -86,7 +86,6 @@ proc wellbias::place {cell name x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
     identify $name
 }
-
 
 # Metal stack from met4 down to met2 over a box
 proc wellbias::stack {x0 y0 x1 y1} {

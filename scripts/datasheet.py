@@ -381,14 +381,31 @@ def where_text(where):
     return ", ".join(words)
 
 
+# Drawn blocks as a row's source names them
+DRAWN = {"column": "column", "wellbias": "generator"}
+
+
 def run_source(spec, bench):
-    """model, the extracted column or the schematic, from what the bench's runs simulated."""
+    """model, the extracted blocks or the schematic, from what the bench's runs simulated.
+
+    signoff heads each block in a run's cells.spice with "* NAME" and an extracted one with
+    "* NAME, extracted by Magic". Kit cells (sky130_*) are left out of the project's schematics.
+    """
     if bench in SOURCES:
         return SOURCES[bench]
+    drawn, schematics = set(), set()
     for cells in (Path(spec) / bench).glob("*/cells.spice"):
-        if re.search(r"^\* column, extracted by", cells.read_text(errors="replace"), re.M):
-            return "extracted column"
-    return "schematic"
+        for name, extracted in re.findall(r"^\* (\w+)(, extracted by)?", cells.read_text(errors="replace"), re.M):
+            if extracted and name in DRAWN:
+                drawn.add(DRAWN[name])
+            elif not extracted and not name.startswith("sky130_") and name != "The":
+                schematics.add(name)
+    if not drawn:
+        return "schematic"
+    source = "extracted " + " and ".join(sorted(drawn))
+    if schematics:
+        source += ", schematic " + " and ".join(sorted(schematics))
+    return source
 
 
 def load_run(folder):

@@ -315,3 +315,18 @@ def test_goal_with_a_garbled_figure_fails(tmp_path):
     run = {"spec": tmp_path, "table": datasheet.read_table(path), "values": [], "report": {"figures": {"read_snm_m4s": "x"}}}
     with pytest.raises(ValueError, match="read_snm_m4s"):
         datasheet.row_entries(ROWS, {"top": run})
+
+
+def test_run_source_names_drawn_blocks(tmp_path):
+    write_run(tmp_path / "access" / "ss_temp_0_vdd_1.4", "t_access_ns", 7.8,
+              "* column, extracted by Magic\n* wellbias, extracted by Magic\n")
+    write_run(tmp_path / "wellbias" / "fs_temp_0_vdd_1.95", "fbb_max_mv", 233.6,
+              "* wellbias, extracted by Magic\n")
+    write_run(tmp_path / "cell_mc" / "sf_temp_0_vdd_1.4_sample_1", "read_snm_mv", 240,
+              "* The cells of bench cell_mc\n* wellbias, extracted by Magic\n* bitcell\n")
+    write_run(tmp_path / "sa_hold" / "tt", "hold_errors", 0, "* senseamp\n* sky130_fd_sc_hd__inv_1\n")
+    assert datasheet.run_source(tmp_path, "access") == "extracted column and generator"
+    assert datasheet.run_source(tmp_path, "wellbias") == "extracted generator"
+    assert datasheet.run_source(tmp_path, "cell_mc") == "extracted generator, schematic bitcell"
+    assert datasheet.run_source(tmp_path, "sa_hold") == "schematic"
+    assert datasheet.run_source(tmp_path, "model") == "model"
