@@ -604,9 +604,10 @@ proc wellbias::mim {} {
 }
 
 # GENERATOR
-# From the left: enable, header, clamp and follower; the replica in its deep n-well; the
-# resistor array. The MIM sits over the first two. Every block's pins drop on met1 to a bus
-# of met2 tracks under the row, and the ports leave on the bus at the left edge.
+# Along the bottom, from the left, sit the enable, header, clamp and follower, the replica in
+# its deep n-well and the resistor array, with the MIM above the first two. Every block's pins
+# drop on met1 to a bus of met2 tracks under the row, and the ports are labelled on met2 at
+# the left edge.
 proc wellbias::generator {} {
     drive
     replica

@@ -175,7 +175,8 @@ eight at a time, no other work on the machine).
 | logic_bench | once | under 1 s |
 
 The whole of `.ci/run` on that clean clone, with an empty HOME and under /usr/bin/time, took
-23 min 55 s on 8 cores and 10,834 CPU-seconds (181 minutes, user and system), within the 200
+23 min 55 s on 8 cores and 10,834 CPU-seconds (181 minutes, user and system), and at commit
+4cb112b, after the documents, 23 min 59 s and 10,900 CPU-seconds with the same figures, within the 200
 CPU-minutes that keep the check inside CI's 120 minutes on a 2-core machine. The previous
 release's check took 150 CPU-minutes at commit 595a41e. Most of the rise comes from the
 generator's extraction, which every bench that holds the generator now simulates with its
