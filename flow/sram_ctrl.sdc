@@ -3,21 +3,31 @@ create_clock -name clk -period 50 [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
 # INPUTS
-# The macro's cycle settles A, D, CS and WE 5 ns before the clock edge. RST_N is
-# asynchronous and released with the clock stopped.
+# A, D, CS, WE and SAE_EXT settle 5 ns before the clock edge. RST_N is asynchronous and
+# released with the clock stopped.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 [all_inputs]
-set_input_delay 45 -clock clk [get_ports {cs we a[*] d[*]}]
+set_input_delay 45 -clock clk [get_ports {cs we sae_ext a[*] d[*]}]
 set_false_path -from [get_ports rst_n]
 
-# WINDOW ENABLES
-# WLEN and SAE rise at the earliest 4.5 ns after the edge (t_WL), and the enables they gate
-# must follow within 2 ns.
-set_input_delay 4.5 -clock clk [get_ports {wlen sae}]
-set_output_delay 43.5 -clock clk [get_ports {wl_en wen ren sa_en}]
+# DONE comes from the macro's own timing block and reaches only the cycle flops' reset pins.
+# It bears no relation to CLK, and the datasheet requires it to fall before the next edge, so
+# none of its paths is a clocked one.
+set_false_path -from [get_ports done]
 
-# REGISTERED ADDRESS AND DATA
-# The decoder needs 1.5 ns from a_q before WLEN rises at t_WL, and the write drivers take
-# d_q when WEN rises.
+# EXTERNAL SENSE ENABLE
+# SAE rises at the earliest 4.5 ns after the edge, and sa_ext must follow within 2 ns.
+set_input_delay 4.5 -clock clk [get_ports sae]
+set_output_delay 43.5 -clock clk [get_ports sa_ext]
+
+# CYCLE START
+# The timing block starts its matched decode delay on active, so the registered address must
+# reach the decoder by then, and WEN turns the write drivers on right behind active, so d_q
+# must be there too. All three keep the address's former 3 ns.
 set_load 0.02 [all_outputs]
-set_output_delay 47 -clock clk [get_ports {a_q[*]}]
-set_output_delay 45.5 -clock clk [get_ports {d_q[*]}]
+set_output_delay 47 -clock clk [get_ports {active a_q[*] d_q[*]}]
+
+# CYCLE ENABLES
+# One gate behind active, and given 2 ns behind it. WEN must be driving the bitlines, and REN
+# and trip_en armed, before the replica trips, which the decode delay, the row driver and the
+# replica put 2.3 ns behind active.
+set_output_delay 45 -clock clk [get_ports {wen ren trip_en}]

@@ -1,4 +1,4 @@
-// Input registers and cycle enables of the dorwell-sram macro.
+// Input registers and cycle flop of the self-timed dorwell-sram macro.
 module sram_ctrl (
     input  logic        clk,
     input  logic        rst_n,
@@ -6,40 +6,61 @@ module sram_ctrl (
     input  logic        we,
     input  logic [3:0]  a,
     input  logic [15:0] d,
-    input  logic        wlen,     // wordline window from the bench
-    input  logic        sae,      // sense enable from the bench
+    input  logic        sae,      // external sense enable, used only with sae_ext
+    input  logic        sae_ext,
+    input  logic        done,     // end of cycle from the timing block
     output logic [3:0]  a_q,
     output logic [15:0] d_q,
-    output logic        wl_en,
+    output logic        active,
     output logic        wen,
     output logic        ren,
-    output logic        sa_en
+    output logic        trip_en,  // the replica trip fires the sense amplifiers
+    output logic        sa_ext    // the SAE pin fires them
 );
 
-  logic cs_q;
-  logic we_q;
+  logic ext_q;
+  logic clear_n;
+  (* keep *) logic busy;  // copy of active for the 22 register enables
+
+  // CYCLE FLOPS
+  // Set by an edge with CS high and cleared asynchronously by DONE, so the cycle ends on the
+  // macro's own timing, whatever the clock's duty. An edge during a cycle leaves them as they
+  // are. active starts the row decode, so the register enables hang on a copy of it. ren and
+  // wen come straight from flops of their own: gated from active and a WE
+  // register, one of them could glitch on at an edge that changes both.
+  assign clear_n = rst_n & ~done;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      active      <= 1'b0;
+      busy        <= 1'b0;
+      ren         <= 1'b0;
+      wen         <= 1'b0;
+    end else if (!busy) begin
+      active      <= cs;
+      busy        <= cs;
+      ren         <= cs & ~we;
+      wen         <= cs & we;
+    end
+  end
 
   // INPUT REGISTERS
+  // Loaded only between cycles, so no edge can move the row under a raised wordline.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      cs_q <= 1'b0;
-      we_q <= 1'b0;
-      a_q  <= '0;
-      d_q  <= '0;
-    end else begin
-      cs_q <= cs;
-      we_q <= we;
-      a_q  <= a;
-      d_q  <= d;
+      ext_q <= 1'b0;
+      a_q   <= '0;
+      d_q   <= '0;
+    end else if (!busy) begin
+      ext_q <= sae_ext;
+      a_q   <= a;
+      d_q   <= d;
     end
   end
 
   // CYCLE ENABLES
-  // Every enable is gated by cs_q, so a deselected cycle fires no wordline, write driver or
-  // sense amplifier whatever WLEN and SAE do.
-  assign wl_en = wlen & cs_q;
-  assign wen   = wlen & cs_q & we_q;
-  assign ren   = wlen & cs_q & ~we_q;
-  assign sa_en = sae & cs_q & ~we_q;
+  // Writes never use the SAE pin.
+  assign trip_en = ren & ~ext_q;
+  assign sa_ext  = sae & ren & ext_q;
 
 endmodule

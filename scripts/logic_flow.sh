@@ -4,7 +4,7 @@
 set -euo pipefail
 root=$(pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
-work=$root/build/logic_flow
+work=$(realpath -m "${SIGNOFF_DIR:-build}/logic_flow")
 rm -rf "$work"
 mkdir -p "$work"
 
