@@ -3,6 +3,7 @@ PDK ?= sky130A
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/dorwell_sram.toml
 COLUMN_CONFIG := signoff/column.toml
+REPLICA_CONFIG := signoff/replica.toml
 WELLBIAS_CONFIG := signoff/wellbias.toml
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 LIBERTY := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -11,7 +12,7 @@ BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted power-split datasheet column_rw macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted power-split datasheet column_rw replica_rw macro $(BENCHES) clean
 
 all: check
 
@@ -24,7 +25,7 @@ kit:
 build/rtl/sram_ctrl.v: rtl/sram_ctrl.sv | kit
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sram_ctrl -flatten; \
-	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean; \
 	  stat -liberty $(LIBERTY); write_verilog -noattr $@"
 
 build/rtl/sram_ctrl.spice: build/rtl/sram_ctrl.v scripts/netlist_spice.py
@@ -38,12 +39,17 @@ build/gds/column.gds: layout/column.tcl layout/bitcell.tcl layout/precharge.tcl 
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/gds/column.log 2>&1 || { tail -20 build/gds/column.log; exit 1; }
 	test -f $@
 
+build/gds/replica.gds: layout/replica.tcl layout/bitcell.tcl layout/precharge.tcl | kit
+	mkdir -p build/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica.tcl > build/gds/replica.log 2>&1 || { tail -20 build/gds/replica.log; exit 1; }
+	test -f $@
+
 build/gds/wellbias.gds: layout/wellbias.tcl | kit
 	mkdir -p build/gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wellbias.tcl > build/gds/wellbias.log 2>&1 || { tail -20 build/gds/wellbias.log; exit 1; }
 	test -f $@
 
-layout: build/gds/column.gds build/gds/wellbias.gds
+layout: build/gds/column.gds build/gds/replica.gds build/gds/wellbias.gds
 
 # The datasheet's pictures of the drawn blocks
 doc/column.png doc/wellbias.png: doc/%.png: build/gds/%.gds scripts/layout_png.py
@@ -67,6 +73,7 @@ pending:
 signoff: ctrl layout pending
 	signoff run $(WELLBIAS_CONFIG)
 	signoff run $(COLUMN_CONFIG)
+	signoff run $(REPLICA_CONFIG)
 	signoff run $(CONFIG)
 
 check: kit ctrl layout levels test signoff
@@ -111,6 +118,9 @@ macro: ctrl layout
 
 column_rw: layout
 	signoff sim $(COLUMN_CONFIG) column_rw --corner $(CORNER)
+
+replica_rw: layout
+	signoff sim $(REPLICA_CONFIG) replica_rw --corner $(CORNER)
 
 $(filter-out macro,$(BENCHES)): ctrl layout
 	@echo "$(CORNERS)" | tr ' ' '\n' | grep -qx "$(CORNER)" || { echo "error: unknown corner '$(CORNER)' (corners: $(CORNERS))"; exit 1; }
