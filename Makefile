@@ -24,7 +24,7 @@ kit:
 # LOGIC
 build/rtl/sram_ctrl.v: rtl/sram_ctrl.sv | kit
 	mkdir -p build/rtl
-	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_slang $<; synth -top sram_ctrl -flatten; \
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -p "read_liberty -lib $(LIBERTY); read_slang $<; synth -top sram_ctrl -flatten; \
 	  dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY) -dont_use sky130_fd_sc_hd__lpflow_*; opt_clean; \
 	  stat -liberty $(LIBERTY); write_verilog -noattr $@"
 

@@ -21,5 +21,5 @@ export DONT_BUFFER_PORTS = 1
 
 # CLOCK TREE
 # The slow-corner paths to active and the address are clock latency plus clock to Q, so the
-# 24 flops hang on one 16x clock buffer rather than on a clustered tree of two levels.
+# 24 flops behind the clock gate hang on 16x clock buffers only.
 export CTS_ARGS = -root_buf sky130_fd_sc_hd__clkbuf_16 -buf_list sky130_fd_sc_hd__clkbuf_16 -repair_clock_nets

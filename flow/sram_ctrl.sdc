@@ -21,13 +21,13 @@ set_output_delay 43.5 -clock clk [get_ports sa_ext]
 
 # CYCLE START
 # The timing block starts its matched decode delay on active, so the registered address must
-# reach the decoder by then, and WEN turns the write drivers on right behind active, so d_q
-# must be there too. All three keep the address's former 3 ns.
+# reach the decoder by then, and WEN turns the write drivers on at the same time, so d_q must
+# be there too. Every flop sits behind the clock gate and the buffers that the flow puts after
+# it, about 1.2 ns at the slow Liberty corner (-40 C), so the flops' outputs get 4 ns.
 set_load 0.02 [all_outputs]
-set_output_delay 47 -clock clk [get_ports {active a_q[*] d_q[*]}]
+set_output_delay 46 -clock clk [get_ports {active ren wen a_q[*] d_q[*]}]
 
-# CYCLE ENABLES
-# One gate behind active, and given 2 ns behind it. WEN must be driving the bitlines, and REN
-# and trip_en armed, before the replica trips, which the decode delay, the row driver and the
-# replica put 2.3 ns behind active.
-set_output_delay 45 -clock clk [get_ports {wen ren trip_en}]
+# SENSE SELECT
+# One gate behind ren, and armed before the replica trips, which the decode delay, the row
+# driver and the replica put 2.3 ns behind active.
+set_output_delay 45 -clock clk [get_ports trip_en]

@@ -20,38 +20,45 @@ module sram_ctrl (
 
   logic ext_q;
   logic clear_n;
-  (* keep *) logic busy;  // copy of active for the 22 register enables
+  logic clk_load;
+
+  // CLOCK GATE
+  // Every flop takes the edge only while no cycle runs, so an edge during a cycle can never
+  // move the row under a raised wordline. The kit's integrated clock gate latches its enable
+  // while CLK is low, so the gated clock cannot glitch, and it replaces 22 hold multiplexers
+  // whose selects would toggle every cycle. Its 4x output drives the 24 flops.
+  sky130_fd_sc_hd__dlclkp_4 clock_gate (
+      .CLK (clk),
+      .GATE(~active),
+      .GCLK(clk_load)
+  );
 
   // CYCLE FLOPS
   // Set by an edge with CS high and cleared asynchronously by DONE, so the cycle ends on the
-  // macro's own timing, whatever the clock's duty. An edge during a cycle leaves them as they
-  // are. active starts the row decode, so the register enables hang on a copy of it. ren and
-  // wen come straight from flops of their own: gated from active and a WE
-  // register, one of them could glitch on at an edge that changes both.
+  // macro's own timing, whatever the clock's duty. ren and wen come from flops of their own:
+  // gated from active and a WE register, one of them could glitch on at an edge that changes
+  // both.
   assign clear_n = rst_n & ~done;
 
-  always_ff @(posedge clk or negedge clear_n) begin
+  always_ff @(posedge clk_load or negedge clear_n) begin
     if (!clear_n) begin
-      active      <= 1'b0;
-      busy        <= 1'b0;
-      ren         <= 1'b0;
-      wen         <= 1'b0;
-    end else if (!busy) begin
-      active      <= cs;
-      busy        <= cs;
-      ren         <= cs & ~we;
-      wen         <= cs & we;
+      active <= 1'b0;
+      ren    <= 1'b0;
+      wen    <= 1'b0;
+    end else begin
+      active <= cs;
+      ren    <= cs & ~we;
+      wen    <= cs & we;
     end
   end
 
   // INPUT REGISTERS
-  // Loaded only between cycles, so no edge can move the row under a raised wordline.
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_load or negedge rst_n) begin
     if (!rst_n) begin
       ext_q <= 1'b0;
       a_q   <= '0;
       d_q   <= '0;
-    end else if (!busy) begin
+    end else begin
       ext_q <= sae_ext;
       a_q   <= a;
       d_q   <= d;
