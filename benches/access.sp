@@ -1,7 +1,8 @@
-access: read access time from CLK to latched Q at the earliest correct sense enable
+access: read access time from CLK to latched Q at the earliest correct sense enable, SAE_EXT mode
 
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
+.include $ROOT/netlist/timing.spice
 .include $ROOT/netlist/sense_enable.spice
 .include $ROOT/netlist/enable_load.spice
 .include $ROOT/netlist/pwell_load.spice
@@ -11,16 +12,20 @@ access: read access time from CLK to latched Q at the earliest correct sense ena
 * SUPPLY
 Vdd vdd 0 {vdd}
 
-* CONTROL
-Xctrl a0 a1 a2 a3 clk rst_n cs we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wlen sae
+* CONTROL AND TIMING
+Xctrl a0 a1 a2 a3 clk rst_n cs we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sae sae_ext done
 + a_q0 a_q1 a_q2 a_q3 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
-+ wl_en wen ren sa_en vdd 0 sram_ctrl
++ active wen ren trip_en sa_ext vdd 0 sram_ctrl
 Xbuf_wen wen 0 0 vdd vdd wen_b sky130_fd_sc_hd__buf_4
-Xbuf_wl wl_en 0 0 vdd vdd wl_en_b sky130_fd_sc_hd__buf_2
+Xtiming active ren wen trip_en sa_ext trip row_en sense done vdd 0 timing
 
 * DECODER
-Xdecoder a_q0 a_q1 a_q2 a_q3 wl_en_b pch_far wld_far wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10
-+ wl11 wl12 wl13 wl14 wl15 wld pch_n vdd 0 rowdec
+Xdecoder a_q0 a_q1 a_q2 a_q3 active row_en pch_far wld_far wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
++ wl10 wl11 wl12 wl13 wl14 wl15 wld pch_n vdd 0 rowdec
+
+* REPLICA
+* Beyond the two drawn columns, at the far ends of the dummy wordline and the precharge line
+Xreplica wld_far pch_far trip vdd 0 vpw replica
 
 * CRITICAL COLUMNS
 * The last two columns on every line, so that one transient reads 0 and 1. The .ic pattern
@@ -160,14 +165,14 @@ Xpch_equaliser vdd pch_middle vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 as=2.03
 * SENSE ENABLE LINES
 * The decode and its lines across 16 columns (enable_lines), with the two drawn columns on the
 * last two taps
-xlines ren sa_en iso_n_14 keep_n_14 tail_n_14 iso_n_15 keep_n_15 tail_n_15 vdd 0 enable_lines
+xlines ren sense iso_n_14 keep_n_14 tail_n_14 iso_n_15 keep_n_15 tail_n_15 vdd 0 enable_lines
 
 * STIMULUS
 * Every input through 1 kOhm with 200 ps edges. Reset is released at 0.6 ns and CLK rises at
 * 2.1 ns (50 %) to register a read of row 15 over the reset address 0, then every 12 ns.
-* WLEN rises 4.5 ns after CLK (t_WL). The search moves SAE, and WLEN falls 1.5 ns and SAE 2 ns
-* after SAE rises. REN ends each tail, so WLEN stays up 1.5 ns after SAE, as in the whole-macro
-* bench; at 1 ns the tails of a late-resolving read at ss went off before Q had set.
+* SAE_EXT is high, so the wordline timing is the macro's own and the search moves the SAE pin,
+* which stays up 1.8 ns. The read chain ends the cycle after the pin's sense enable, and the
+* time-out after the replica trip must not come first.
 Vrst_n rst_n_src 0 pwl(0 0 0.5n 0 0.7n {vdd})
 Rrst_n rst_n_src rst_n 1k
 Vclk clk_src 0 pulse(0 {vdd} 2.0n 200p 200p 5.8n 12n)
@@ -200,8 +205,8 @@ Rd14 data_src d14 1k
 Rd15 data_src d15 1k
 Vbias_en bias_en_src 0 {vdd}
 Rbias_en bias_en_src bias_en 1k
-Vwlen wlen_src 0 pulse(0 {vdd} 6.6n 200p 200p 2.1n 12n)
-Rwlen wlen_src wlen 1k
+Vsae_ext sae_ext_src 0 {vdd}
+Rsae_ext sae_ext_src sae_ext 1k
 Vsae sae_src 0 pulse(0 {vdd} 7.8n 200p 200p 1.8n 12n)
 Rsae sae_src sae 1k
 
@@ -254,17 +259,18 @@ Rsae sae_src sae 1k
 set num_threads=1
 option klu
 save v(clk) v(sae) v(xlines.xenable.sae_b) v(vpw) v(q_zero) v(q_one)
+save v(row_en) v(wl15_15) v(wld_far) v(trip) v(sense) v(done) v(active)
 save v(zero_bl) v(zero_blb) v(one_bl) v(one_blb)
 save v(xzero.xsa.sn) v(xzero.xsa.snb) v(xone.xsa.sn) v(xone.xsa.snb)
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
 
 * SEARCH
-* Steps 0 to 7 bisect the SAE edge between the WLEN edge and 4 ns after it. Step 8 reads
+* Steps 0 to 7 bisect the SAE edge between 0.5 ns and 4.5 ns after CLK. Step 8 reads
 * 0, 0, 1, 1 with SAE 200 ps after the earliest correct edge, step 9 with SAE 200 ps before it.
 * Loop state lives in shell variables, which outlast the plots destroyed after each run. Every
 * measure starts from a sentinel, so one that did not run is counted and voids the figure.
-set lower = 6.7e-9
-set upper = 10.7e-9
+set lower = 2.6e-9
+set upper = 6.6e-9
 set passed = 0
 set missing = 0
 set late_right = 0
@@ -286,10 +292,8 @@ while step lt 10
     let cycles = 2
   end
   let sae_start = edge - 100e-12
-  let wlen_width = edge - 5.4e-9
   alter @vsae[pulse] = [ 0 $&supply $&sae_start 200e-12 200e-12 1.8e-9 12e-9 ]
-  alter @vwlen[pulse] = [ 0 $&supply 6.6e-9 200e-12 200e-12 $&wlen_width 12e-9 ]
-  let first_check = edge + 4.5e-9
+  let first_check = edge + 6.0e-9
   let last_check = first_check + (cycles - 1) * 12e-9
   let stop = last_check + 100e-12
   set tried = "$&edge"
@@ -375,6 +379,25 @@ while step lt 10
       meas tran t_q_one when v(q_one)=$&half rise=last
       meas tran vpw_start find v(vpw) at=0
       let absent = absent + (t_clock lt 0) + (t_enable lt 0) + (t_q_zero lt 0) + (t_q_one lt 0) + (vpw_start lt -1e8)
+      let t_row = sentinel
+      let t_far = sentinel
+      let t_pin_sense = sentinel
+      let t_trip = sentinel
+      meas tran t_row when v(row_en)=$&half rise=1
+      meas tran t_far when v(wl15_15)=$&half rise=1
+      meas tran t_pin_sense when v(sense)=$&half rise=1
+      meas tran t_trip when v(trip)=$&half rise=1
+      let absent = absent + (t_row lt 0) + (t_far lt 0) + (t_pin_sense lt 0) + (t_trip lt 0)
+      let row_ns = 1e9 * (t_row - t_clock)
+      let far_ns = 1e9 * (t_far - t_clock)
+      let sense_ns = 1e9 * (t_pin_sense - t_clock)
+      let sae_b_ns = 1e9 * (t_sense - t_clock)
+      let trip_ns = 1e9 * (t_trip - t_clock)
+      set row_time = "$&row_ns"
+      set far_time = "$&far_ns"
+      set sense_time = "$&sense_ns"
+      set sae_b_time = "$&sae_b_ns"
+      set trip_time = "$&trip_ns"
       let slowest = t_q_zero
       if t_q_one gt t_q_zero
         let slowest = t_q_one
@@ -481,10 +504,69 @@ while step lt 10
   let step = $count
 end
 
+* SELF-TIMED READ
+* SAE_EXT low and the SAE pin still: the replica trip fires the sense amplifiers. One read of
+* row 15, judged as the search's reads are, and the same events timed from CLK.
+alter @vsae_ext[dc] = 0
+alter @vsae[pulse] = [ 0 0 2e-9 200e-12 200e-12 1.8e-9 12e-9 ]
+tran 100p 13.5e-9
+let half = 0.5 * supply
+let high = 0.8 * supply
+let low = 0.2 * supply
+let sentinel = -1e9
+foreach name st_clock st_row st_far st_trip st_sense st_sae_b st_q_zero st_q_one st_zero_end st_one_end st_sn_zero st_snb_one st_active_end
+  let $name = sentinel
+end
+let results = vector(14)
+meas tran st_clock when v(clk)=$&half rise=1
+meas tran st_row when v(row_en)=$&half rise=1
+meas tran st_far when v(wl15_15)=$&half rise=1
+meas tran st_trip when v(trip)=$&half rise=1
+meas tran st_sense when v(sense)=$&half rise=1
+meas tran st_sae_b when v(xlines.xenable.sae_b)=$&half rise=1
+meas tran st_q_zero when v(q_zero)=$&half fall=1
+meas tran st_q_one when v(q_one)=$&half rise=1
+meas tran st_zero_end find v(q_zero) at=13.4e-9
+meas tran st_one_end find v(q_one) at=13.4e-9
+meas tran st_sn_zero find v(xzero.xsa.sn) at=13.4e-9
+meas tran st_snb_one find v(xone.xsa.snb) at=13.4e-9
+meas tran st_active_end find v(active) at=13.4e-9
+let results[0] = st_clock
+let results[1] = st_row
+let results[2] = st_far
+let results[3] = st_trip
+let results[4] = st_sense
+let results[5] = st_sae_b
+let results[6] = st_q_zero
+let results[7] = st_q_one
+let results[8] = st_zero_end
+let results[9] = st_one_end
+let results[10] = st_sn_zero
+let results[11] = st_snb_one
+let results[12] = st_active_end
+let results[13] = 0
+let self_timed_complete = vecmin(results) gt -1e8
+let self_timed_right = (st_zero_end lt low) * (st_one_end gt high) * (st_sn_zero gt high) * (st_snb_one gt high) * (st_active_end lt low)
+let slowest = st_q_zero
+if st_q_one gt st_q_zero
+  let slowest = st_q_one
+end
+let t_self_timed_ns = 1e9 * (slowest - st_clock)
+let t_st_row_en_ns = 1e9 * (st_row - st_clock)
+let t_st_wl_far_ns = 1e9 * (st_far - st_clock)
+let t_st_trip_ns = 1e9 * (st_trip - st_clock)
+let t_st_sense_ns = 1e9 * (st_sense - st_clock)
+let t_st_sae_b_ns = 1e9 * (st_sae_b - st_clock)
+
 * FIGURES
 if $passed and ($missing eq 0)
   echo "vpw_mv = $bias"
   echo "t_sae_ns = $enable"
+  echo "t_row_en_ns = $row_time"
+  echo "t_wl_far_ns = $far_time"
+  echo "t_sense_ns = $sense_time"
+  echo "t_sae_b_ns = $sae_b_time"
+  echo "t_trip_ns = $trip_time"
   echo "split_mv = $split"
   echo "unselected_wl_mv = $unselected"
   echo "late_reads_right = $late_right"
@@ -492,6 +574,18 @@ if $passed and ($missing eq 0)
   if $late_right
     echo "t_access_ns = $access"
   end
+end
+let self_timed_errors = 1 - self_timed_right
+echo "self_timed_errors = $&self_timed_errors"
+if self_timed_complete and self_timed_right
+  echo "t_self_timed_ns = $&t_self_timed_ns"
+  echo "t_st_row_en_ns = $&t_st_row_en_ns"
+  echo "t_st_wl_far_ns = $&t_st_wl_far_ns"
+  echo "t_st_trip_ns = $&t_st_trip_ns"
+  echo "t_st_sense_ns = $&t_st_sense_ns"
+  echo "t_st_sae_b_ns = $&t_st_sae_b_ns"
+else
+  echo "error: self-timed read void or wrong, complete $&self_timed_complete, right $&self_timed_right"
 end
 .endc
 

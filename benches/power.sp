@@ -3,6 +3,7 @@ power: read power at 20 MHz, alternate words of complementary data
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/array.spice
+.include $ROOT/netlist/timing.spice
 .include $ROOT/netlist/sense_enable.spice
 .include $ROOT/netlist/dorwell_sram.spice
 
@@ -12,7 +13,7 @@ vsupply vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * MACRO
-xdut clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wlen sae bias_en
+xdut clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sae sae_ext bias_en
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 dorwell_sram
 
 * OUTPUT LOADS
@@ -33,16 +34,11 @@ xload13 q13 0 0 vdd_load vdd_load qload13 sky130_fd_sc_hd__inv_1
 xload14 q14 0 0 vdd_load vdd_load qload14 sky130_fd_sc_hd__inv_1
 xload15 q15 0 0 vdd_load vdd_load qload15 sky130_fd_sc_hd__inv_1
 
-* CLOCK AND TIMING
-* Every input goes through 1 kOhm with 200 ps edges. CLK rises at 10 ns and every 50 ns after.
-* WLEN is high from 4.5 to 7.5 ns after each rising edge (t_WL 4.5 ns), and SAE from 7 ns to the
-* falling edge.
+* CLOCK
+* Every input goes through 1 kOhm with 200 ps edges. CLK rises at 10 ns and every 50 ns after,
+* and the macro times each read itself.
 vclk clk_drive 0 pulse(0 {vdd} 10n 200p 200p 24.8n 50n)
 rclk clk_drive clk 1k
-vwlen wlen_drive 0 pulse(0 {vdd} 14.5n 200p 200p 2.8n 50n)
-rwlen wlen_drive wlen 1k
-vsae sae_drive 0 pulse(0 {vdd} 17n 200p 200p 17.8n 50n)
-rsae sae_drive sae 1k
 
 * ADDRESS
 * Words 5 and 10 in turn, so every address bit toggles. The address changes with the falling
@@ -66,6 +62,9 @@ vwrite write_drive 0 0
 rwrite write_drive we 1k
 vbias bias_drive 0 {vdd}
 rbias bias_drive bias_en 1k
+vself_timed self_timed_drive 0 0
+rsae self_timed_drive sae 1k
+rsae_ext self_timed_drive sae_ext 1k
 vdata data_drive 0 0
 rdata0 data_drive d0 1k
 rdata1 data_drive d1 1k
@@ -168,7 +167,7 @@ rdata15 data_drive d15 1k
 
 .control
 save v(vdd) v(xdut.vpw) i(vsupply)
-save i(vclk) i(vwlen) i(vsae) i(va0) i(va1) i(va2) i(va3) i(vreset) i(vselect) i(vwrite) i(vbias) i(vdata)
+save i(vclk) i(va0) i(va1) i(va2) i(va3) i(vreset) i(vselect) i(vwrite) i(vbias) i(vdata)
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 
 * READS
@@ -195,11 +194,9 @@ meas tran supply_second avg i(vsupply) from=200n to=300n
 let phase = time - 9n - 50n * floor((time - 9n) / 50n)
 let pair = time - 84n - 100n * floor((time - 84n) / 100n)
 let clock_high = phase lt 25.5n
-let wordline_high = (phase ge 3n) * (phase lt 6.5n)
-let sense_high = (phase ge 5.5n) * (phase lt 25.5n)
 let word5 = pair lt 50.5n
 let word10 = pair ge 50n
-let drive_current = -i(vclk) * clock_high - i(vwlen) * wordline_high - i(vsae) * sense_high
+let drive_current = -i(vclk) * clock_high
 let drive_current = drive_current - (i(va0) + i(va2)) * word5 - (i(va1) + i(va3)) * word10
 let drive_current = drive_current - i(vreset) - i(vselect) - i(vbias)
 meas tran drive avg drive_current from=100n to=300n

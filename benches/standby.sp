@@ -3,6 +3,7 @@ standby: supply current with the bias off, the clock stopped and the inputs stat
 .include $ROOT/build/rtl/sram_ctrl.spice
 .include $ROOT/netlist/column.spice
 .include $ROOT/netlist/array.spice
+.include $ROOT/netlist/timing.spice
 .include $ROOT/netlist/sense_enable.spice
 .include $ROOT/netlist/dorwell_sram.spice
 
@@ -12,7 +13,7 @@ vsupply vdd 0 {vdd}
 vload vdd_load 0 {vdd}
 
 * MACRO
-xdut clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 wlen sae bias_en
+xdut clk rst_n cs we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 sae sae_ext bias_en
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd 0 dorwell_sram
 
 * OUTPUT LOADS
@@ -40,8 +41,8 @@ vreset reset_drive 0 pwl(0 0 3n 0 3.2n {vdd})
 rreset reset_drive rst_n 1k
 vlow low 0 0
 rclk low clk 1k
-rwlen low wlen 1k
 rsae low sae 1k
+rsae_ext low sae_ext 1k
 rselect low cs 1k
 rwrite low we 1k
 rbias low bias_en 1k

@@ -12,10 +12,11 @@ PERIOD = 50e-9      # 20 MHz
 EDGE = 200e-12
 SOURCE_OHMS = 1000
 CLOCK_HIGH = 8.5e-9
-T_WL = 4.5e-9       # CLK to WLEN: the registered address settles 2.5 ns after CLK at the slow Liberty corner
-T_SAE = 7.0e-9
-WLEN_END = 8.5e-9
-LEAST_WLEN = 2.0e-9
+T_SAE = 3.0e-9      # CLK to the SAE pin in SAE_EXT reads, inside the time-out at every corner
+SAE_WIDTH = 1.8e-9
+WRITE_SAMPLE = 4.0e-9       # Q is checked while a write's wordline is up
+DESELECT_SAMPLE = 5.0e-9
+TIMEOUT_CHECK = 40e-9       # after the clock edge, once the slowest time-out has ended the cycle
 RESET_TIME = 50e-9
 BIAS_OFF_TIME = 0.5e-6
 BIAS_ON_TIME = 1.0e-6
@@ -32,32 +33,47 @@ class Cycle:
     we: int
     address: int
     data: int
-    wlen_width: float = 0.0
+    ext: int = 0                # SAE_EXT
+    sae: bool = False           # an SAE pin pulse in this cycle
     bias_step: bool = False     # clock stopped before this cycle, bias off and then on
 
-    def wlen_end(self):
-        if self.wlen_width:
-            return T_WL + self.wlen_width
-        return WLEN_END
+    @property
+    def timeout(self):
+        """A selected SAE_EXT read whose SAE never comes: the time-out must end it."""
+        return self.cs and not self.we and self.ext and not self.sae
 
 
 def macro_cycles():
     cycles = [Cycle(1, 1, a, WORDS[a]) for a in range(ROWS)]
     cycles += [Cycle(1, 0, a, 0) for a in range(ROWS)]
 
-    # deselected cycles with WE at 0 and 1 and A and D toggling
+    # deselected cycles with WE at 0 and 1, A and D toggling, and SAE pulsing in SAE_EXT mode
     cycles += [
         Cycle(0, 0, 3, 0xFFFF),
-        Cycle(0, 1, 12, 0x0000),
+        Cycle(0, 1, 12, 0x0000, ext=1, sae=True),
         Cycle(0, 1, 5, 0xFFFF),
-        Cycle(0, 0, 10, 0x5A5A),
+        Cycle(0, 0, 10, 0x5A5A, ext=1, sae=True),
     ]
 
-    # write, complement, read with the least WLEN width
+    # write, complement and read back to back
     cycles += [
-        Cycle(1, 1, 6, 0x0F0F, LEAST_WLEN),
-        Cycle(1, 1, 6, 0xF0F0, LEAST_WLEN),
+        Cycle(1, 1, 6, 0x0F0F),
+        Cycle(1, 1, 6, 0xF0F0),
         Cycle(1, 0, 6, 0),
+    ]
+
+    # SAE_EXT: two reads on the pin, and a write that must ignore it
+    cycles += [
+        Cycle(1, 0, 3, 0, ext=1, sae=True),
+        Cycle(1, 1, 12, WORDS[12] ^ 0xFFFF, ext=1, sae=True),
+        Cycle(1, 0, 12, 0, ext=1, sae=True),
+    ]
+
+    # time-out: an SAE_EXT read with no SAE, then the same word and its neighbour read self-timed
+    cycles += [
+        Cycle(1, 0, 9, 0, ext=1),
+        Cycle(1, 0, 9, 0),
+        Cycle(1, 0, 10, 0),
     ]
 
     # every word read again after the bias has been off and on with the clock stopped
@@ -87,15 +103,19 @@ class Schedule:
     waves: dict
     samples: list       # (time, expected Q word)
     accesses: list      # (clock edge, row) of every selected cycle
-    reads: list         # clock edge of every read
-    others: list        # clock edge of every write and deselected cycle
+    reads: list         # clock edge of every read that fires its sense amplifiers
+    writes: list        # (clock edge, row, data) of every write
+    others: list        # clock edge of every write, deselected cycle and time-out
+    timeouts: list      # (clock edge, row) of every time-out read
+    after_timeout: list # sample times of the two reads after each time-out
+    changes: list       # (clock edge, column, rising) of every Q that a read must move
     masks: list         # selected-row wave of each row
     stop: float
 
 
 def schedule(cycles):
     """Edges for every input, the expected Q at each sample time and the rows selected."""
-    names = ["clk", "rst_n", "cs", "we", "wlen", "sae", "bias_en"]
+    names = ["clk", "rst_n", "cs", "we", "sae", "sae_ext", "bias_en"]
     names += [f"a{i}" for i in range(4)] + [f"d{i}" for i in range(COLUMNS)]
     waves = {name: Wave(0) for name in names}
     waves["bias_en"] = Wave(1)
@@ -107,20 +127,24 @@ def schedule(cycles):
     samples = []
     accesses = []
     reads = []
+    writes = []
     others = []
+    timeouts = []
+    after_timeout = []
+    changes = []
+    pending_checks = 0
     time = RESET_TIME
     for cycle in cycles:
-        # Inputs change and SAE falls with the previous cycle's falling clock edge, 8.5 ns after
-        # its rising edge, as WLEN falls. A cycle's activity then comes in three bursts (clock,
-        # WLEN, sense and cycle end), which saves simulation steps.
+        # Inputs change with the previous cycle's falling clock edge, 8.5 ns after its rising
+        # edge, once its self-timed cycle has ended at every corner.
         change = time - PERIOD + CLOCK_HIGH
         waves["cs"].set(change, cycle.cs)
         waves["we"].set(change, cycle.we)
+        waves["sae_ext"].set(change, cycle.ext)
         for bit in range(4):
             waves[f"a{bit}"].set(change, (cycle.address >> bit) & 1)
         for bit in range(COLUMNS):
             waves[f"d{bit}"].set(change, (cycle.data >> bit) & 1)
-        waves["sae"].set(change, 0)
 
         if cycle.bias_step:
             for mask in masks:
@@ -133,37 +157,53 @@ def schedule(cycles):
 
         waves["clk"].set(time, 1)
         waves["clk"].set(time + CLOCK_HIGH, 0)
-        waves["wlen"].set(time + T_WL, 1)
-        waves["wlen"].set(time + cycle.wlen_end(), 0)
-        waves["sae"].set(time + T_SAE, 1)
-        # Each mask falls with CLK and rises with WLEN, so it adds no breakpoints of its own
-        # and leaves the decoder's settling after the clock edge checked on every row.
+        if cycle.sae:
+            waves["sae"].set(time + T_SAE, 1)
+            waves["sae"].set(time + T_SAE + SAE_WIDTH, 0)
+        # Each selected-row mask is high from its clock edge to the next, so it adds no
+        # breakpoints of its own. The decode settles under a low row enable and every other
+        # row stays checked.
         for row, mask in enumerate(masks):
             mask.set(time, 0)
             if cycle.cs and cycle.address == row:
-                mask.set(time + T_WL, 1)
+                mask.set(time + EDGE, 1)
 
         # Q holds through writes and deselected cycles, so it is also checked while the
-        # wordline or the sense enable of such a cycle is high.
+        # wordline of such a cycle is up. A time-out read may or may not reach the output
+        # latch through the isolation devices, so its own Q is not checked.
         if cycle.cs:
             accesses.append((time, cycle.address))
-        if cycle.cs and not cycle.we:
+        if cycle.timeout:
+            timeouts.append((time, cycle.address))
+            others.append(time)
+            pending_checks = 2
+            q = None
+        elif cycle.cs and not cycle.we:
             reads.append(time)
         else:
             others.append(time)
         if cycle.cs and cycle.we:
+            writes.append((time, cycle.address, cycle.data))
             memory[cycle.address] = cycle.data
             if q is not None:
-                samples.append((time + T_WL + 1.5e-9, q))
-        elif cycle.cs:
+                samples.append((time + WRITE_SAMPLE, q))
+        elif cycle.cs and not cycle.timeout:
+            if q is not None:
+                for bit in range(COLUMNS):
+                    old, new = (q >> bit) & 1, (memory[cycle.address] >> bit) & 1
+                    if old != new:
+                        changes.append((time, bit, new))
             q = memory[cycle.address]
         elif q is not None:
-            samples.append((time + T_SAE + 1.0e-9, q))
+            samples.append((time + DESELECT_SAMPLE, q))
         if q is not None:
             samples.append((time + PERIOD - 6e-9, q))
+            if pending_checks and not cycle.timeout:
+                after_timeout.append(time + PERIOD - 6e-9)
+                pending_checks -= 1
         time += PERIOD
-    waves["sae"].set(time - PERIOD + CLOCK_HIGH, 0)
-    return Schedule(waves, samples, accesses, reads, others, masks, time)
+    return Schedule(waves, samples, accesses, reads, writes, others, timeouts, after_timeout, changes,
+                    masks, time)
 
 
 def stimulus(waves):
@@ -177,7 +217,7 @@ def stimulus(waves):
 
 def top_instance():
     pins = "clk rst_n cs we a0 a1 a2 a3 " + " ".join(f"d{i}" for i in range(COLUMNS))
-    pins += " wlen sae bias_en " + " ".join(f"q{i}" for i in range(COLUMNS))
+    pins += " sae sae_ext bias_en " + " ".join(f"q{i}" for i in range(COLUMNS))
     lines = [f"Xdut {pins} vdd 0 dorwell_sram", "", "* OUTPUT LOADS"]
     lines += [f"Xload{i} q{i} 0 0 vdd vdd qload{i} sky130_fd_sc_hd__inv_1" for i in range(COLUMNS)]
     return lines
@@ -208,6 +248,7 @@ def header(title):
         ".include $ROOT/build/rtl/sram_ctrl.spice",
         ".include $ROOT/netlist/column.spice",
         ".include $ROOT/netlist/array.spice",
+        ".include $ROOT/netlist/timing.spice",
         ".include $ROOT/netlist/sense_enable.spice",
         ".include $ROOT/netlist/dorwell_sram.spice",
         "",
@@ -231,15 +272,18 @@ def compose(name, values, per_line=16):
     return lines
 
 
-def q_checks(samples):
+def q_checks(samples, after_timeout):
     times = [f"{t:.4e}" for t, _ in samples]
     expected = [str((word >> bit) & 1) for _, word in samples for bit in range(COLUMNS)]
+    flagged = [str(int(t in after_timeout)) for t, _ in samples]
     outputs = " ".join(f"q{bit}" for bit in range(COLUMNS))
     lines = ["* Q CHECKS", "* Each level starts from a sentinel, so a measure that did not run leaves the count short."]
     lines += compose("sample_times", times, 8) + compose("expected", expected, 32)
+    lines += compose("after_timeout", flagged, 32)
     lines += [
         "let samples = length(sample_times)",
         "let errors = 0",
+        "let timeout_read_errors = 0",
         "let checked = 0",
         "let n = 0",
         "while n lt samples",
@@ -250,7 +294,9 @@ def q_checks(samples):
         "    meas tran level find v($output) at=$&tsample",
         "    if level gt -5",
         "      let checked = checked + 1",
-        "      let errors = errors + ((level gt half) ne expected[16 * n + bit])",
+        "      let wrong = (level gt half) ne expected[16 * n + bit]",
+        "      let errors = errors + wrong",
+        "      let timeout_read_errors = timeout_read_errors + wrong * after_timeout[n]",
         "    end",
         "    let bit = bit + 1",
         "  end",
@@ -438,10 +484,138 @@ def enable_checks(reads, others):
     return lines
 
 
+def latch_checks(changes):
+    """Every Q that a read moves settles before REN falls at the sense amplifiers."""
+    lines = [
+        "* LATCH WINDOW",
+        "* From each moving Q passing 90 % of its swing to the buffered REN falling through half",
+        "* supply, which turns the tails off; and, for the design aim, from sae_b to that Q.",
+        "let latch_window = 1",
+        "let sense_to_q = 0",
+        "let latched = 0",
+        "let high_level = 0.9 * v(vdd)[0]",
+        "let low_level = 0.1 * v(vdd)[0]",
+    ]
+    for time, column, rising in changes:
+        window = f"from={time:.4e} to={time + PERIOD - 2e-9:.4e}"
+        crossing = f"v(q{column})=$&high_level rise=1" if rising else f"v(q{column})=$&low_level fall=1"
+        lines += [
+            "let q_at = -1",
+            "let ren_at = -1",
+            "let sense_at = -1",
+            f"meas tran q_at when {crossing} {window}",
+            f"meas tran ren_at when v(xdut.xenable.ren_b)=$&half fall=1 {window}",
+            f"meas tran sense_at when v(xdut.xenable.sae_b)=$&half rise=1 {window}",
+            "if (q_at gt 0) and (ren_at gt 0) and (sense_at gt 0)",
+            "  let latched = latched + 1",
+            "  if ren_at - q_at lt latch_window",
+            "    let latch_window = ren_at - q_at",
+            "  end",
+            "  if q_at - sense_at gt sense_to_q",
+            "    let sense_to_q = q_at - sense_at",
+            "  end",
+            "end",
+        ]
+    return lines
+
+
+def cell_node(column, row, node):
+    return f"v(xdut.xarray.xcol{column}.xcell{row}_{node})"
+
+
+def initial_cell(row, column):
+    return int(not (WORDS[row] >> column) & 1)
+
+
+def write_flips(writes):
+    """(clock edge, row, column, rising) of every write that flips a cell of an edge column."""
+    cells = {(r, c): initial_cell(r, c) for r in range(ROWS) for c in EDGE_COLUMNS}
+    flips = []
+    for time, row, data in writes:
+        for column in EDGE_COLUMNS:
+            bit = (data >> column) & 1
+            if cells[(row, column)] != bit:
+                flips.append((time, row, column, bit))
+            cells[(row, column)] = bit
+    return flips
+
+
+def write_checks(flips):
+    """The written cell's nodes cross before its wordline falls, in every write that flips it."""
+    lines = [
+        "* WRITE WINDOW",
+        "* From the written cell's q and qb crossing to its wordline falling through half supply at",
+        "* the same column; and, for the design aim, the cell's flip time from its wordline rising.",
+        "let write_window = 1",
+        "let flip_time = 0",
+        "let written = 0",
+    ]
+    for time, row, column, rising in flips:
+        direction = "rise" if rising else "fall"
+        lines += [
+            "let cross_at = -1",
+            "let wl_on_at = -1",
+            "let wl_off_at = -1",
+            f"meas tran cross_at when {cell_node(column, row, 'q')}={cell_node(column, row, 'qb')} "
+            f"{direction}=1 from={time:.4e} to={time + PERIOD - 2e-9:.4e}",
+            f"meas tran wl_on_at when {wordline(row, column)}=$&half rise=1 from={time:.4e} to={time + PERIOD - 2e-9:.4e}",
+            f"meas tran wl_off_at when {wordline(row, column)}=$&half fall=1 from={time:.4e} to={time + PERIOD - 2e-9:.4e}",
+            "if (cross_at gt 0) and (wl_on_at gt 0) and (wl_off_at gt 0)",
+            "  let written = written + 1",
+            "  if wl_off_at - cross_at lt write_window",
+            "    let write_window = wl_off_at - cross_at",
+            "  end",
+            "  if cross_at - wl_on_at gt flip_time",
+            "    let flip_time = cross_at - wl_on_at",
+            "  end",
+            "end",
+        ]
+    return lines
+
+
+def timeout_checks(timeouts):
+    """Each time-out read ends with every wordline down and the cycle flop clear."""
+    lines = [
+        "* TIME-OUT",
+        f"* {TIMEOUT_CHECK * 1e9:.0f} ns after the clock edge of an SAE_EXT read with no SAE: every wordline below",
+        "* 10 % of the supply at both ends, and the cycle flop clear. The cycle's length is printed.",
+        "let timeout_errors = 0",
+        "let timeout_length = 0",
+        "let timed_out = 0",
+        "let tenth = 0.1 * v(vdd)[0]",
+    ]
+    for time, _ in timeouts:
+        check = time + TIMEOUT_CHECK
+        lines += [
+            "let level = -1",
+            f"meas tran level find v(xdut.active) at={check:.4e}",
+            "let timeout_errors = timeout_errors + (level gt tenth) + (level lt -0.5)",
+        ]
+        for row in range(ROWS):
+            for column in EDGE_COLUMNS:
+                lines += [
+                    "let level = -1",
+                    f"meas tran level find {wordline(row, column)} at={check:.4e}",
+                    "let timeout_errors = timeout_errors + (level gt tenth) + (level lt -0.5)",
+                ]
+        lines += [
+            "let end_at = -1",
+            f"meas tran end_at when v(xdut.active)=$&half fall=1 from={time:.4e} to={check:.4e}",
+            "if end_at gt 0",
+            "  let timed_out = timed_out + 1",
+            f"  if end_at - {time:.4e} gt timeout_length",
+            f"    let timeout_length = end_at - {time:.4e}",
+            "  end",
+            "end",
+        ]
+    return lines
+
+
 def macro_deck():
     cycles = macro_cycles()
     plan = schedule(cycles)
-    lines = header("dorwell-sram whole macro: write, read, deselect, least WLEN, bias off and on")
+    flips = write_flips(plan.writes)
+    lines = header("dorwell-sram whole macro, self-timed: write, read, deselect, SAE_EXT, time-out, bias off and on")
     lines += top_instance() + [""] + stimulus(plan.waves) + [""]
 
     lines.append("* SELECTED-ROW MASKS")
@@ -455,11 +629,16 @@ def macro_deck():
     saved += [f"v(sel{r})" for r in range(ROWS)]
     saved += ["v(vdd)", "v(xdut.vpw)", "i(vdd)", "v(vdd_probe)", "v(vtn_probe)", "v(vtp_probe)"]
     saved += [isolation_line(c) for c in EDGE_COLUMNS] + [tail_gate(c) for c in EDGE_COLUMNS]
+    saved += ["v(xdut.active)", "v(xdut.xenable.ren_b)", "v(xdut.xenable.sae_b)"]
+    saved += sorted({cell_node(c, r, node) for _, r, c, _ in flips for node in ("q", "qb")})
     checks_needed = len(plan.samples) * COLUMNS
     timings_needed = len(plan.accesses) * len(EDGE_COLUMNS)
     orders_needed = len(plan.reads) * len(EDGE_COLUMNS)
     quiet_needed = len(plan.reads) + len(plan.others)
     tails_needed = len(plan.others) * len(EDGE_COLUMNS)
+    latches_needed = len(plan.changes)
+    writes_needed = len(flips)
+    timeouts_needed = len(plan.timeouts)
     lines += [
         "",
         "* Gear integration, because the trapezoidal rule rings on the small gate nodes and needs",
@@ -475,15 +654,19 @@ def macro_deck():
         "let half = 0.5 * v(vdd)[0]",
         "",
     ]
-    lines += q_checks(plan.samples) + [""]
+    lines += q_checks(plan.samples, plan.after_timeout) + [""]
     lines += overlap_checks(plan.accesses) + [""]
     lines += unselected_checks() + [""]
     lines += enable_checks(plan.reads, plan.others) + [""]
+    lines += latch_checks(plan.changes) + [""]
+    lines += write_checks(flips) + [""]
+    lines += timeout_checks(plan.timeouts) + [""]
     lines += [
         "* FIGURES",
         "* Printed only when the transient reached its end and every measure ran.",
         f"let enables_timed = (ordered eq {orders_needed}) and (quiet_timed eq {quiet_needed}) and (tails_timed eq {tails_needed})",
-        f"if (finished ge {plan.stop * 0.9999:.6e}) and (checked eq {checks_needed}) and (timed eq {timings_needed}) and enables_timed",
+        f"let windows_timed = (latched eq {latches_needed}) and (written eq {writes_needed}) and (timed_out eq {timeouts_needed})",
+        f"if (finished ge {plan.stop * 0.9999:.6e}) and (checked eq {checks_needed}) and (timed eq {timings_needed}) and enables_timed and windows_timed",
         '  echo "bit_errors = $&errors"',
         "  let wl_pch_overlap_ps = overlap * 1e12",
         '  echo "wl_pch_overlap_ps = $&wl_pch_overlap_ps"',
@@ -504,11 +687,24 @@ def macro_deck():
         '  echo "vtn_mv = $&vtn_mv"',
         "  let iso_off_mv = iso_off * 1000",
         '  echo "iso_off_mv = $&iso_off_mv"',
+        "  let latch_window_ps = latch_window * 1e12",
+        '  echo "latch_window_ps = $&latch_window_ps"',
+        "  let sense_to_q_ps = sense_to_q * 1e12",
+        '  echo "sense_to_q_ps = $&sense_to_q_ps"',
+        "  let write_window_ps = write_window * 1e12",
+        '  echo "write_window_ps = $&write_window_ps"',
+        "  let flip_time_ps = flip_time * 1e12",
+        '  echo "flip_time_ps = $&flip_time_ps"',
+        "  let cycle_timeout_errors = timeout_errors + timeout_read_errors",
+        '  echo "timeout_errors = $&cycle_timeout_errors"',
+        "  let t_timeout_ns = timeout_length * 1e9",
+        '  echo "t_timeout_ns = $&t_timeout_ns"',
         "else",
         f'  echo "error: run void, reached $&finished s of {plan.stop:.4e}, '
         f'$&checked of {checks_needed} Q levels, $&timed of {timings_needed} wordline timings, '
         f'$&ordered of {orders_needed} enable orders, $&quiet_timed of {quiet_needed} quiet currents and '
-        f'$&tails_timed of {tails_needed} tail peaks"',
+        f'$&tails_timed of {tails_needed} tail peaks, $&latched of {latches_needed} latch windows, '
+        f'$&written of {writes_needed} write windows and $&timed_out of {timeouts_needed} time-outs"',
         "end",
         ".endc",
         ".end",

@@ -48,7 +48,7 @@ def array():
     data = " ".join(f"D{c}" for c in range(COLUMNS))
     outputs = " ".join(f"Q{c}" for c in range(COLUMNS))
     lines = [
-        f".subckt array {wordlines} WLD PCH_N WEN ISO_N KEEP_N TAIL_N {data} {outputs} PCH_FAR WLD_FAR VDD VSS VPW",
+        f".subckt array {wordlines} WLD PCH_N WEN ISO_N KEEP_N TAIL_N {data} {outputs} PCH_FAR WLD_FAR TRIP VDD VSS VPW",
         "",
         "* COLUMNS",
     ]
@@ -63,6 +63,13 @@ def array():
     ]
     for r in range(ROWS):
         lines += wire(f"wl{r}", f"WL{r}", [f"wl{r}_{c}" for c in range(COLUMNS)], 2.5, None, f"wl{r}_end")
+    lines += [
+        "",
+        "* REPLICA",
+        "* Beyond the last data column, at the far ends of the dummy wordline and the precharge line,",
+        "* so it starts no earlier than the farthest cell and its precharge is the last to release.",
+        "Xreplica WLD_FAR PCH_FAR TRIP VDD VSS VPW replica",
+    ]
     lines += [
         "",
         "* DUMMY WORDLINE",

@@ -17,13 +17,13 @@ from model.sweeps import SPICEINIT, SimulationError, read_figure  # noqa: E402
 PARTS = {
     "Xctrl": "logic",
     "Xbuf_wen": "logic",
+    "Xtiming": "timing",
     "Xenable": "enables",
-    "Xbuf_wl": "decoder",
     "Xdec": "decoder",
     "Xarray": "columns",
     "Xbias": "generator",
 }
-ORDER = ["columns", "enables", "decoder", "generator", "logic"]
+ORDER = ["columns", "enables", "decoder", "generator", "timing", "logic"]
 WINDOW = ("100n", "300n")   # the power bench's own window
 
 

@@ -14,7 +14,7 @@ TOP = """power: test
 Xctrl CLK a VDD VSS sram_ctrl
 Xbuf_wen a VSS VSS VDD VDD b sky130_fd_sc_hd__buf_4
 Xenable a b iso keep tail VDD VSS sense_enable
-Xbuf_wl a VSS VSS VDD VDD c sky130_fd_sc_hd__buf_2
+Xtiming a b c d e f c g h VDD VSS timing
 Xdec a c wl
 + VDD VSS rowdec
 Xarray wl iso keep tail Q0 VDD VSS vpw array
@@ -35,7 +35,8 @@ p_columns_uw = 90.0
 p_enables_uw = 40.0
 p_decoder_uw = 27.0
 p_generator_uw = 13.0
-p_logic_uw = 8.0
+p_timing_uw = 3.0
+p_logic_uw = 5.0
 """
 
 
@@ -45,6 +46,7 @@ def test_every_part_on_its_own_supply():
     assert "Xdec a c wl vdd_decoder VSS rowdec" in deck
     assert "Xarray wl iso keep tail Q0 vdd_columns VSS vpw array" in deck
     assert "Xenable a b iso keep tail vdd_enables VSS sense_enable" in deck
+    assert "Xtiming a b c d e f c g h vdd_timing VSS timing" in deck
     assert "Xbias CLK vpw vdd_generator VSS wellbias" in deck
     for part in power_split.ORDER:
         assert f"Vpart_{part} VDD vdd_{part} 0" in deck
@@ -82,7 +84,8 @@ def test_table_adds_inputs_to_logic():
         "enables = 40.0",
         "decoder = 27.0",
         "generator = 13.0",
-        "logic = 10.0",
+        "timing = 3.0",
+        "logic = 7.0",
         "sum = 180.0",
         "p_read_uw = 180.0",
     ]
