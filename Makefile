@@ -12,7 +12,7 @@ BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted power-split datasheet column_rw replica_rw macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted power-split standby-split datasheet column_rw replica_rw macro $(BENCHES) clean
 
 all: check
 
@@ -52,7 +52,7 @@ build/gds/wellbias.gds: layout/wellbias.tcl | kit
 layout: build/gds/column.gds build/gds/replica.gds build/gds/wellbias.gds
 
 # The datasheet's pictures of the drawn blocks
-doc/column.png doc/wellbias.png: doc/%.png: build/gds/%.gds scripts/layout_png.py
+doc/column.png doc/replica.png doc/wellbias.png: doc/%.png: build/gds/%.gds scripts/layout_png.py
 	klayout -zz -rd cell=$* -r scripts/layout_png.py
 
 # LEVELS
@@ -94,6 +94,13 @@ power-split: ctrl layout
 	signoff sim $(CONFIG) power --corner tt -j 1 --out build/power_split/run
 	$(PYTHON) scripts/power_split.py build/power_split/run/spec/power/tt --out build/power_split
 	git rev-parse --short HEAD > build/power_split/commit
+
+# STANDBY CURRENT BY PART, OUTSIDE CI
+# The standby bench at ff, 1.4 V, 70 C, then the same split of its current over its own window.
+standby-split: ctrl layout
+	signoff sim $(CONFIG) standby --corner ff --at vdd=1.4 --at temp=70 -j 1 --out build/standby_split/run
+	$(PYTHON) scripts/power_split.py build/standby_split/run/spec/standby/ff_temp_70.0_vdd_1.4 --standby --out build/standby_split
+	git rev-parse --short HEAD > build/standby_split/commit
 
 # DATASHEET, OUTSIDE CI
 # Rows and curves come from the output of `make signoff` (or SIGNOFF_RUNS= another run's

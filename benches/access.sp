@@ -17,7 +17,7 @@ Xctrl a0 a1 a2 a3 clk rst_n cs we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 
 + a_q0 a_q1 a_q2 a_q3 d_q0 d_q1 d_q2 d_q3 d_q4 d_q5 d_q6 d_q7 d_q8 d_q9 d_q10 d_q11 d_q12 d_q13 d_q14 d_q15
 + active wen ren trip_en sa_ext vdd 0 sram_ctrl
 Xbuf_wen wen 0 0 vdd vdd wen_b sky130_fd_sc_hd__buf_4
-Xtiming active ren wen trip_en sa_ext trip row_en sense done vdd 0 timing
+Xtiming active wen trip_en sa_ext trip row_en sense done vdd 0 timing
 
 * DECODER
 Xdecoder a_q0 a_q1 a_q2 a_q3 active row_en pch_far wld_far wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9

@@ -75,14 +75,15 @@ module sram_ctrl_tb;
     model_d = '0;
   endtask
 
-  // The registers load only between cycles, and DONE still high holds the cycle flop clear.
+  // The registers load only between cycles, the write data only with WE high, and DONE still
+  // high holds the cycle flop clear.
   task automatic clock_rise;
     clk = 1'b1;
     if (!model_active) begin
       model_we = we;
       model_ext = sae_ext;
       model_a = a;
-      model_d = d;
+      if (we) model_d = d;
     end
     if (!done) model_active = model_active | cs;
   endtask

@@ -104,7 +104,8 @@ Xrowd VDD VDD en WLD vwl VDD VSS rowdec_row
 
 * DRIVER SUPPLY
 * The 17 output stages share VWL, switched on through one header for the cycle, so their 102 um
-* of output PMOS leak through 12 um between cycles. Only one row switches at a time.
+* of output PMOS leak through 12 um between cycles. The header is sized for the two stages that
+* switch in a cycle, the selected row's and the dummy row's.
 Xheader_inv ACTIVE header_n VDD VSS rowdec_inv wn=1.0 wp=2.0
 XMheader vwl header_n VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58
 

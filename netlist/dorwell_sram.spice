@@ -8,7 +8,7 @@ Xctrl A0 A1 A2 A3 CLK RST_N CS WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 
 Xbuf_wen wen VSS VSS VDD VDD wen_b sky130_fd_sc_hd__buf_4
 
 * TIMING
-Xtiming active ren wen trip_en sa_ext trip row_en sense done VDD VSS timing
+Xtiming active wen trip_en sa_ext trip row_en sense done VDD VSS timing
 
 * SENSE ENABLES
 Xenable ren sense iso_n keep_n tail_n VDD VSS sense_enable

@@ -21,16 +21,25 @@ module sram_ctrl (
   logic ext_q;
   logic clear_n;
   logic clk_load;
+  logic clk_data;
 
   // CLOCK GATE
   // Every flop takes the edge only while no cycle runs, so an edge during a cycle can never
   // move the row under a raised wordline. The kit's integrated clock gate latches its enable
   // while CLK is low, so the gated clock cannot glitch, and it replaces 22 hold multiplexers
-  // whose selects would toggle every cycle. Its 4x output drives the 24 flops.
+  // whose selects would toggle every cycle. Its 4x output drives the 8 cycle and address flops.
   sky130_fd_sc_hd__dlclkp_4 clock_gate (
       .CLK (clk),
       .GATE(~active),
       .GCLK(clk_load)
+  );
+
+  // The write data is clocked only by an edge with WE high, which saves its 16 flops' clock
+  // charge in every read.
+  sky130_fd_sc_hd__dlclkp_2 data_gate (
+      .CLK (clk),
+      .GATE(~active & we),
+      .GCLK(clk_data)
   );
 
   // CYCLE FLOPS
@@ -57,12 +66,15 @@ module sram_ctrl (
     if (!rst_n) begin
       ext_q <= 1'b0;
       a_q   <= '0;
-      d_q   <= '0;
     end else begin
       ext_q <= sae_ext;
       a_q   <= a;
-      d_q   <= d;
     end
+  end
+
+  always_ff @(posedge clk_data or negedge rst_n) begin
+    if (!rst_n) d_q <= '0;
+    else        d_q <= d;
   end
 
   // CYCLE ENABLES

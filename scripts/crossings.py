@@ -29,7 +29,9 @@ RUNS = [
     ("dorwell_sram", "sa_offset", ["--samples", "0"]),
     ("dorwell_sram", "sa_hold", []),
     ("dorwell_sram", "access", []),
+    ("dorwell_sram", "sense_split", []),
     ("column", "column_rw", []),
+    ("replica", "replica_rw", []),
 ]
 
 

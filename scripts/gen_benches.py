@@ -541,7 +541,10 @@ def write_flips(writes):
 
 
 def write_checks(flips):
-    """The written cell's nodes cross before its wordline falls, in every write that flips it."""
+    """The written cell's nodes cross before its wordline falls, in every write that flips it.
+
+    The cells start from .nodeset values, which the operating point may overrule, so a cell
+    that already holds the written value at the clock edge is counted as held, not timed."""
     lines = [
         "* WRITE WINDOW",
         "* From the written cell's q and qb crossing to its wordline falling through half supply at",
@@ -549,17 +552,27 @@ def write_checks(flips):
         "let write_window = 1",
         "let flip_time = 0",
         "let written = 0",
+        "let already = 0",
     ]
     for time, row, column, rising in flips:
         direction = "rise" if rising else "fall"
+        window = f"from={time:.4e} to={time + PERIOD - 2e-9:.4e}"
+        holding = "q_before gt qb_before" if rising else "q_before lt qb_before"
         lines += [
+            "let q_before = -1",
+            "let qb_before = -1",
             "let cross_at = -1",
             "let wl_on_at = -1",
             "let wl_off_at = -1",
+            f"meas tran q_before find {cell_node(column, row, 'q')} at={time:.4e}",
+            f"meas tran qb_before find {cell_node(column, row, 'qb')} at={time:.4e}",
             f"meas tran cross_at when {cell_node(column, row, 'q')}={cell_node(column, row, 'qb')} "
-            f"{direction}=1 from={time:.4e} to={time + PERIOD - 2e-9:.4e}",
-            f"meas tran wl_on_at when {wordline(row, column)}=$&half rise=1 from={time:.4e} to={time + PERIOD - 2e-9:.4e}",
-            f"meas tran wl_off_at when {wordline(row, column)}=$&half fall=1 from={time:.4e} to={time + PERIOD - 2e-9:.4e}",
+            f"{direction}=1 {window}",
+            f"meas tran wl_on_at when {wordline(row, column)}=$&half rise=1 {window}",
+            f"meas tran wl_off_at when {wordline(row, column)}=$&half fall=1 {window}",
+            f"if (q_before gt -0.5) and (qb_before gt -0.5) and ({holding}) and (cross_at lt 0)",
+            "  let already = already + 1",
+            "end",
             "if (cross_at gt 0) and (wl_on_at gt 0) and (wl_off_at gt 0)",
             "  let written = written + 1",
             "  if wl_off_at - cross_at lt write_window",
@@ -665,7 +678,7 @@ def macro_deck():
         "* FIGURES",
         "* Printed only when the transient reached its end and every measure ran.",
         f"let enables_timed = (ordered eq {orders_needed}) and (quiet_timed eq {quiet_needed}) and (tails_timed eq {tails_needed})",
-        f"let windows_timed = (latched eq {latches_needed}) and (written eq {writes_needed}) and (timed_out eq {timeouts_needed})",
+        f"let windows_timed = (latched eq {latches_needed}) and (written + already eq {writes_needed}) and (timed_out eq {timeouts_needed})",
         f"if (finished ge {plan.stop * 0.9999:.6e}) and (checked eq {checks_needed}) and (timed eq {timings_needed}) and enables_timed and windows_timed",
         '  echo "bit_errors = $&errors"',
         "  let wl_pch_overlap_ps = overlap * 1e12",
@@ -695,6 +708,7 @@ def macro_deck():
         '  echo "write_window_ps = $&write_window_ps"',
         "  let flip_time_ps = flip_time * 1e12",
         '  echo "flip_time_ps = $&flip_time_ps"',
+        '  echo "writes_held_already = $&already"',
         "  let cycle_timeout_errors = timeout_errors + timeout_read_errors",
         '  echo "timeout_errors = $&cycle_timeout_errors"',
         "  let t_timeout_ns = timeout_length * 1e9",
@@ -704,7 +718,7 @@ def macro_deck():
         f'$&checked of {checks_needed} Q levels, $&timed of {timings_needed} wordline timings, '
         f'$&ordered of {orders_needed} enable orders, $&quiet_timed of {quiet_needed} quiet currents and '
         f'$&tails_timed of {tails_needed} tail peaks, $&latched of {latches_needed} latch windows, '
-        f'$&written of {writes_needed} write windows and $&timed_out of {timeouts_needed} time-outs"',
+        f'$&written of {writes_needed} write windows ($&already held already) and $&timed_out of {timeouts_needed} time-outs"',
         "end",
         ".endc",
         ".end",

@@ -17,7 +17,7 @@ LAYERS = {  # GDS layer/datatype: colour, shown from the bottom up
 }
 
 # The column lies on its side; each view is width x height in pixels
-VIEWS = {"column": (True, 1400, 110), "wellbias": (False, 700, 0)}
+VIEWS = {"column": (True, 1400, 110), "replica": (True, 1210, 110), "wellbias": (False, 700, 0)}
 
 layout = pya.Layout()
 layout.read(str(ROOT / f"build/gds/{cell}.gds"))

@@ -25,6 +25,7 @@ PARTS = {
 }
 ORDER = ["columns", "enables", "decoder", "generator", "timing", "logic"]
 WINDOW = ("100n", "300n")   # the power bench's own window
+STANDBY_WINDOW = ("1u", "2u")   # the standby bench's
 
 
 class SplitError(RuntimeError):
@@ -78,16 +79,18 @@ def split_top(deck):
     return "\n".join(lines) + "\n"
 
 
-def add_measures(deck):
+def add_measures(deck, window=WINDOW):
     """Saves and measures for each part's source, and the figures printed after the bench's own."""
     saves = "save " + " ".join(f"i(v.xdut.vpart_{part})" for part in ORDER)
     measures = []
     for part in ORDER:
         measures += [
             f"let part_{part} = -1",
-            f"meas tran part_{part} avg i(v.xdut.vpart_{part}) from={WINDOW[0]} to={WINDOW[1]}",
+            f"meas tran part_{part} avg i(v.xdut.vpart_{part}) from={window[0]} to={window[1]}",
             f"let p_{part}_uw = v(vdd)[0] * part_{part} * 1e6",
             f'echo "p_{part}_uw = $&p_{part}_uw"',
+            f"let i_{part}_ua = part_{part} * 1e6",
+            f'echo "i_{part}_ua = $&i_{part}_ua"',
         ]
     lines = deck.splitlines()
     try:
@@ -100,38 +103,45 @@ def add_measures(deck):
     return "\n".join(lines) + "\n"
 
 
-def parts_from_log(log):
-    """Each part's power, the bench's read power and its input drive, from a run's log."""
-    figures = {part: read_figure(log, f"p_{part}_uw") for part in ORDER}
-    total = read_figure(log, "p_read_uw")
-    inputs = read_figure(log, "p_inputs_uw")
+def parts_from_log(log, standby=False):
+    """Each part's read power, the bench's read power and its input drive, from a run's log; or
+    with standby, each part's current, the bench's standby current and no drive."""
+    if standby:
+        figures = {part: read_figure(log, f"i_{part}_ua") for part in ORDER}
+        total, inputs = read_figure(log, "i_standby_ua"), 0.0
+    else:
+        figures = {part: read_figure(log, f"p_{part}_uw") for part in ORDER}
+        total, inputs = read_figure(log, "p_read_uw"), read_figure(log, "p_inputs_uw")
     for part, value in figures.items():
         if value < 0:
-            raise SplitError(f"{part} draws {value:.2f} uW, less than nothing")
+            raise SplitError(f"{part} draws {value:.3g}, less than nothing")
     return figures, total, inputs
 
 
-def table(figures, total, inputs):
+def table(figures, total, inputs, standby=False):
     """The split as printed lines. The input drivers count with the logic, whose pins they charge."""
     rows = dict(figures)
     rows["logic"] += inputs
-    lines = [f"{part} = {rows[part]:.1f}" for part in ORDER]
-    lines.append(f"sum = {sum(rows.values()):.1f}")
-    lines.append(f"p_read_uw = {total:.1f}")
+    digits = 3 if standby else 1
+    lines = [f"{part} = {rows[part]:.{digits}f}" for part in ORDER]
+    lines.append(f"sum = {sum(rows.values()):.{digits}f}")
+    lines.append(f"{'i_standby_ua' if standby else 'p_read_uw'} = {total:.{digits}f}")
     return lines
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="folder of a power run at tt (run.sp and cells.spice from signoff sim)")
+    parser.add_argument("run", help="folder of a power or standby run (run.sp and cells.spice from signoff sim)")
     parser.add_argument("--out", default=str(ROOT / "build/power_split"))
+    parser.add_argument("--standby", action="store_true", help="split a standby run's current instead")
     arguments = parser.parse_args()
+    standby = arguments.standby
     run = Path(arguments.run)
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
 
     try:
-        deck = add_measures(split_top((run / "run.sp").read_text()))
+        deck = add_measures(split_top((run / "run.sp").read_text()), STANDBY_WINDOW if standby else WINDOW)
         (out / "cells.spice").write_text((run / "cells.spice").read_text())
     except (OSError, SplitError) as error:
         sys.exit(f"power_split: {error}")
@@ -142,7 +152,7 @@ def main():
     if result.returncode != 0:
         sys.exit(f"power_split: ngspice failed, see {out / 'run.log'}")
     try:
-        lines = table(*parts_from_log(result.stdout))
+        lines = table(*parts_from_log(result.stdout, standby), standby)
     except (SimulationError, SplitError) as error:
         sys.exit(f"power_split: {error}")
     (out / "split.txt").write_text("\n".join(lines) + "\n")

@@ -105,3 +105,31 @@ def test_missing_or_garbled_figure_fails(log):
 def test_negative_part_fails():
     with pytest.raises(power_split.SplitError):
         power_split.parts_from_log(LOG.replace("p_enables_uw = 40.0", "p_enables_uw = -3.0"))
+
+
+STANDBY_LOG = """i_standby_ua = 0.772
+i_columns_ua = 0.30
+i_enables_ua = 0.05
+i_decoder_ua = 0.20
+i_generator_ua = 0.002
+i_timing_ua = 0.02
+i_logic_ua = 0.2
+"""
+
+
+def test_standby_split_reads_currents():
+    lines = power_split.table(*power_split.parts_from_log(STANDBY_LOG, standby=True), standby=True)
+    assert lines[0] == "columns = 0.300"
+    assert lines[-2] == "sum = 0.772"
+    assert lines[-1] == "i_standby_ua = 0.772"
+
+
+def test_standby_split_missing_part_fails():
+    with pytest.raises(SimulationError):
+        power_split.parts_from_log(STANDBY_LOG.replace("i_timing_ua = 0.02\n", ""), standby=True)
+
+
+def test_measures_take_the_window():
+    deck = power_split.add_measures(power_split.split_top(TOP), power_split.STANDBY_WINDOW)
+    assert "meas tran part_decoder avg i(v.xdut.vpart_decoder) from=1u to=2u" in deck
+    assert 'echo "i_decoder_ua = $&i_decoder_ua"' in deck
