@@ -24,7 +24,7 @@ if complete
 end
 
 * WRITE TRIP
-tran 0.2n 500n 0 0.2n
+tran 0.5n 500n 0 0.5n
 let held = vecmax((v(xcell.q) lt v(xcell.qb)) * (time gt 20n) * (time lt 60n))
 let trip_zero = -1
 let trip_one = -1

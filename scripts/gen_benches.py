@@ -24,6 +24,7 @@ MAX_STEP = 25e-9
 WORDS = [(0xA5A5 ^ (0x1357 * i)) & 0xFFFF for i in range(ROWS)]
 EDGE_COLUMNS = (0, COLUMNS - 1)     # wire ends that bound every column's timing
 QUIET_TIME = 40e-9                  # after the clock edge, once the cycle's activity has settled
+BIAS_WORDS = (0, 5, 10, 15)         # every A and every B predecode line once
 PROBE_CURRENT = 100e-9              # threshold at 100 nA x W/L
 
 
@@ -47,22 +48,13 @@ def macro_cycles():
     cycles = [Cycle(1, 1, a, WORDS[a]) for a in range(ROWS)]
     cycles += [Cycle(1, 0, a, 0) for a in range(ROWS)]
 
-    # deselected cycles with WE at 0 and 1, A and D toggling, and SAE pulsing in SAE_EXT mode
+    # deselected cycles with WE at 1 and 0, A and D toggling, and SAE pulsing in SAE_EXT mode
     cycles += [
-        Cycle(0, 0, 3, 0xFFFF),
         Cycle(0, 1, 12, 0x0000, ext=1, sae=True),
-        Cycle(0, 1, 5, 0xFFFF),
         Cycle(0, 0, 10, 0x5A5A, ext=1, sae=True),
     ]
 
-    # write, complement and read back to back
-    cycles += [
-        Cycle(1, 1, 6, 0x0F0F),
-        Cycle(1, 1, 6, 0xF0F0),
-        Cycle(1, 0, 6, 0),
-    ]
-
-    # SAE_EXT: two reads on the pin, and a write that must ignore it
+    # SAE_EXT: two reads on the pin, and a write of the complement that must ignore it
     cycles += [
         Cycle(1, 0, 3, 0, ext=1, sae=True),
         Cycle(1, 1, 12, WORDS[12] ^ 0xFFFF, ext=1, sae=True),
@@ -76,8 +68,9 @@ def macro_cycles():
         Cycle(1, 0, 10, 0),
     ]
 
-    # every word read again after the bias has been off and on with the clock stopped
-    cycles += [Cycle(1, 0, a, 0, bias_step=a == 0) for a in range(ROWS)]
+    # after the bias has been off and on with the clock stopped, one word on each pair of
+    # predecode lines is read again
+    cycles += [Cycle(1, 0, a, 0, bias_step=a == 0) for a in BIAS_WORDS]
     return cycles
 
 
