@@ -14,10 +14,11 @@ resulting sense voltage on VPW. Slow NMOS draw less current, so their well gets 
 and their threshold drops. With BIAS_EN low the generator's supply is switched off and VPW is
 clamped to VSS for standby. The cells keep their data with the bias off.
 
-The macro has no self-timed path. The wordline and the sense enable follow the WLEN and SAE pins,
-which the testbench drives, and every timing figure here is the testbench's. Nothing is trimmed
-either: no fuse, register or search sets the bias or any other circuit, so every figure in this
-datasheet is untrimmed.
+The macro times itself from CLK alone. A replica column beyond the last data column discharges
+its own bitline on the dummy wordline, and its trip fires the sense amplifiers and ends the
+cycle. An SAE pin remains for characterisation, used in reads only while SAE_EXT is high. Nothing
+is trimmed: no fuse, register or search sets the bias, the replica or any other circuit, so every
+figure in this datasheet is untrimmed.
 
 .. figure:: column.png
    :width: 700px
@@ -62,12 +63,15 @@ sky130_fd_sc_hd__inv_1.
    * - D0 to D15
      - in
      - Write data.
-   * - WLEN
+   * - SAE_EXT
      - in
-     - Wordline timing. The selected wordline is high while WLEN is high, and precharge is off.
+     - 0 (normal): the replica column's trip fires the sense amplifiers. 1: in reads the SAE
+       pin fires them instead, and the wordline timing stays the macro's own. Registered at
+       the CLK edge like WE.
    * - SAE
      - in
-     - Sense enable. In a read the sense amplifiers fire on its rising edge.
+     - External sense enable, used only in reads with SAE_EXT at 1. It must rise within the
+       cycle's time-out and be low at the next CLK edge. Writes never use it.
    * - BIAS_EN
      - in
      - 1 forward-biases the array p-well, 0 (standby) ties it to VSS.
@@ -78,16 +82,36 @@ sky130_fd_sc_hd__inv_1.
 Cycle
 -----
 
-The macro is idle with WLEN and SAE low, and the bitlines are then precharged to VDD. The rising
-CLK edge registers CS, WE, A and D. WLEN rises once the decoder has settled and turns precharge
-off, and one wordline follows once the far end of the precharge line is high. In a read, SAE fires
-the sense amplifiers, their latches take the data, and WLEN falls to end the bitline discharge. In
-a write the write drivers pull one bitline of each column low while WLEN is high, and SAE is gated
-off. Precharge returns only after the dummy wordline has fallen, so wordline and precharge never
-overlap (the project row wl_pch_overlap).
+The macro is idle with every wordline low and the bitlines precharged to VDD. The rising CLK
+edge passes the kit's clock gate only while no cycle runs, and registers CS, WE, SAE_EXT, A and
+D. With CS high it also sets the cycle flop ACTIVE, and a read or write flop beside it. Each
+cycle then runs from the macro's own timing (netlist/timing.spice):
 
-The timing below is what the testbenches apply (scripts/gen_benches.py for the whole-macro bench,
-benches/access.sp for the access search). Times are from the rising CLK edge.
+1. ACTIVE releases precharge and switches on the shared supply of the 17 row output stages at
+   once. The row enable rises after a copy of the slowest address path through the predecoder,
+   with one stage of margin, and the row NANDs still wait for the far end of the precharge line.
+2. The selected wordline and the dummy wordline rise together. At the far end of the dummy
+   wordline a two-inverter driver raises the replica column's wordline, on four replica cells
+   whose bitline-side node is tied to VSS.
+3. The replica bitline falls, and its trip gate raises TRIP. In a read TRIP is the sense enable,
+   which fires the sense amplifiers and lowers the row enable, so the wordline falls soon after
+   the amplifiers are isolated. With SAE_EXT high the SAE pin is the sense enable instead.
+4. DONE rises after a delay chain behind the sense enable in a read, or straight from TRIP in a
+   write, since the replica trips well after the written cell has flipped. DONE clears ACTIVE,
+   the tails turn off, the wordline falls in a write, precharge returns once the dummy wordline
+   is down, TRIP and the sense enable fall, and DONE falls.
+
+A deselected cycle sets no flop and starts nothing. An edge that arrives during a cycle is
+blocked by the clock gate, so the row under a raised wordline can never change. If the sense
+enable never comes, in an SAE_EXT read without an SAE pulse, a time-out of three long-channel
+inverters behind TRIP raises DONE, so the cycle still ends with every wordline down and the data
+unchanged (the project row cycle_timeout).
+
+The table gives each event of one read at ss, 0 C, 1.4 V in both modes, from the access bench
+(extracted data columns and replica, schematic decoder, timing and logic). The SAE_EXT column is
+the search's earliest correct SAE edge, which defines read_access.
+
+.. include:: datasheet_timing.rst
 
 .. list-table::
    :header-rows: 1
@@ -96,33 +120,51 @@ benches/access.sp for the access search). Times are from the rising CLK edge.
      - Value
      - Where it is set or measured
    * - Clock period
-     - 50 ns (20 MHz), CLK high for 8.5 ns
+     - 50 ns (20 MHz) or more, CLK high for 8.5 ns in the benches. The cycle ends on its own,
+       whatever the clock's duty.
      - macro and power benches
-   * - t_WL, CLK to WLEN rising
-     - 4.5 ns
-     - every bench, and the control logic's timing constraints (logic_slack_slow)
-   * - t_SAE, CLK to SAE rising
-     - 7.0 ns in the whole-macro bench. The earliest edge that reads right is latest at ss,
-       1.4 V, 0 C, at 5.59 ns (`signoff sim` of the access bench at commit 4c01e2b, extracted
-       column)
+   * - Inputs to CLK rising
+     - 5 ns setup, held by the logic's flow constraints (logic_slack_slow and
+       logic_slack_fast)
+     - logic_flow
+   * - SAE, SAE_EXT reads only
+     - must rise after the wordline is up and within the time-out, and be low at the next
+       edge. The whole-macro bench raises it 3.0 ns after CLK.
      - macro, access
-   * - Least WLEN width for a write
-     - 2.0 ns (WLEN from 4.5 to 6.5 ns)
-     - macro writes a word and its complement with it and reads the word back
-   * - WLEN falling
-     - 8.5 ns in the whole-macro bench, with SAE. The access bench lowers WLEN 1.5 ns after
-       SAE rises and SAE 2 ns after it rises. REN, which follows WLEN, ends the sense
-       amplifiers' tails, so WLEN must stay high 1.5 ns past SAE at 1.4 V.
-     - macro, access
+   * - Time-out, CLK to the end of an SAE_EXT read without SAE
+     - 5.0 ns at ff, 1.95 V, 70 C to 16.5 ns at ss, 1.4 V, 0 C (t_timeout_ns in the CI run at
+       commit 3ea7925)
+     - macro
    * - BIAS_EN rising to the first access
      - 5 us, the specification's bound on start-up. The measured start-up is the row
        bias_startup below. The whole-macro bench accesses 1.0 us after BIAS_EN rises.
      - wellbias, macro
 
-BIAS_EN changes only while the macro is idle. Two limits on the cycle stand in signoff/pending: the
-wordline reaches the far column about 1.5 ns after WLEN at ss, 1.4 V, 0 C (wordline_delay), and
-the sense nodes take about 1.3 ns to reset after SAE falls at ss, 0 C (senseamp_reset), which
-bounds the cycle time.
+BIAS_EN changes only while the macro is idle. The sense nodes take about 1.3 ns to reset after
+the sense enable falls at ss, 0 C (senseamp_reset in signoff/pending), which bounds the cycle
+time together with the precharge.
+
+Replica column
+--------------
+
+The replica column (netlist/replica.spice, layout/replica.tcl) is drawn from the data column's
+own bitcell, edge dummies and precharge, in a deep n-well of its own with its ring and p-well
+taps on VPW, so its bitline carries a data column's wire. The four cells next to the
+periphery have their bitline-side node tied to VSS and their pass gates on the replica wordline.
+The twelve others have their wordline on VSS and that node tied to VDD, so they hold a fixed
+state and leak nothing into the bitline while it is high. A small block at the bottom holds the
+replica wordline driver, skewed for its rising edge, and the trip gate. It has its own
+configuration, signoff/replica.toml, on the locked signoff/replica.limits.toml, and is signed
+off on its extraction (replica_function: the trip rises after the replica wordline, falls after
+precharge and stays low through an idle microsecond, at both supply ends and every corner).
+
+.. figure:: replica.png
+   :width: 600px
+
+   The replica column as drawn (layout/replica.tcl, imaged by scripts/layout_png.py), on its side
+   and at the column's scale. From left to right: precharge, the top edge dummy, 16 replica cells
+   and the bottom edge dummy inside the deep n-well and its ring, then the replica wordline
+   driver and the trip gate on the substrate. It measures 10.0 by 132.7 um.
 
 Well bias
 ---------
@@ -187,7 +229,9 @@ Sense enables and read power
 
 The sense amplifiers share their enables. One decode of sky130_fd_sc_hd cells at the top level
 (netlist/sense_enable.spice) drives three lines straight across the 16 columns at the sense
-amplifiers, and each column keeps one inverter from TAIL_N to its own tail.
+amplifiers, and each column keeps one inverter from TAIL_N to its own tail. Its inputs are REN,
+from the control's read flop, and the sense enable from the timing block (written SAE in the
+table below), which is the replica trip or, with SAE_EXT, the SAE pin.
 
 .. list-table::
    :header-rows: 1
@@ -314,17 +358,18 @@ four changes to carry it into a SKY130 memory:
 Open items
 ----------
 
-The rows that are not met, and the findings still open, stand in signoff/pending. In short:
+The findings still open stand in signoff/pending. In short:
 
-- standby_current, a stretch row, misses at 1.32 uA (standby bench at commit b49098f,
-  extracted column and generator), against 1.68 uA in the first release, where the
-  sense-amplifier tails and row drivers took most of it (standby_periphery).
+- Standby is 0.77 uA at ff, 1.4 V, 70 C, so the stretch row standby_current is met, but the
+  periphery outside the columns still draws about 0.32 uA against the 0.15 uA budgeted for it,
+  most of it the decoder's gates on the unswitched supply (standby_periphery).
 - Two drawn columns side by side put their deep n-wells too close for dnwell.3, so the array needs
-  one deep n-well and one ring around all 16 columns (array_well_tiling).
-- The wordline reaches the far column about 1.5 ns after WLEN at ss, 1.4 V, 0 C, and the sense
-  nodes take about 1.3 ns to reset after SAE falls (wordline_delay, senseamp_reset). Access at
-  ss, 0 C is 7.81 ns against the specification's 8 ns, short of the 7.6 ns aimed for, and most
-  of the rest is that wordline delay.
+  one deep n-well and one ring around all 16 columns (array_well_tiling). The row decoder and the
+  core are not drawn yet, so their configurations on the locked limits do not exist
+  (rowdec_configuration, core_configuration).
+- The row enable reaches the far wordline in 0.88 ns at ss, 1.4 V, 0 C, against 0.8 ns
+  budgeted, and the sense nodes take about 1.3 ns to reset after the sense enable falls
+  (wordline_delay, senseamp_reset). Both access rows keep their margin to 8 ns.
 
 The bit-failure rate is projected by the model from the kit's threshold mismatch alone. Its read
 failure points lie 16 to 20 sigma out, so the rate says only that mismatch does not fail the cell
