@@ -224,3 +224,49 @@ signoff/wellbias.toml at 1.95 V). High resistance stays the worse of the two, as
 schematic, and both keep more than 150 mV below the 400 mV ceiling. The first drawn follower,
 two fingers of 1.0/2.0, overshot by 32.7 mV at fast_n_high_r on the same bench, which
 doc/failures.rst records.
+
+Self-timed cycle
+----------------
+
+The replica column's bench and the sense_split bench ran at the five crossings with `python3
+scripts/crossings.py replica_rw sense_split` at commit 3ea7925, on the extracted replica and
+column. The replica's configuration is copied with the crossings added, as the two others are.
+Both worked at every crossing. sense_split ran nominally and, because its mismatch row names
+fs, also with its 20 fixed-seed samples at each crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Replica trip after the far dummy wordline, 1.4 V / 1.95 V, ns
+     - Replica errors
+     - Split at sae_b, nominal, mV
+     - Least split of 20 samples, mV
+   * - slow_cold
+     - 0.565 / 0.236
+     - 0
+     - 1200.9
+     - 1114.8
+   * - fast_hot_low
+     - 0.327 / 0.178
+     - 0
+     - 953.2
+     - 849.9
+   * - slow_n_low_r_cold
+     - 0.429 / 0.203
+     - 0
+     - 1180.4
+     - 1085.8
+   * - slow_n_low_r_hot
+     - 0.406 / 0.210
+     - 0
+     - 1063.0
+     - 991.2
+   * - fast_n_high_r
+     - 0.401 / 0.202
+     - 0
+     - 1112.0
+     - 1022.1
+
+Every sense_split run read its word right. The access bench and the whole macro did not run at
+the crossings for this release.

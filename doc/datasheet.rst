@@ -261,50 +261,55 @@ The tightest corner is ff at 1.95 V, where VDD - |Vtp| is three quarters of the 
 under a third of it.
 
 Read power at tt, 1.8 V and 20 MHz, reading all 16 bits with every output toggling, is
-183.2 uW against the specification's 200 uW. The split below comes from `make power-split` at
-commit b49098f: the power bench on the whole macro with 16 extracted columns and the extracted
-generator, then a copy of
-its deck with each part of the top level on its own supply (scripts/power_split.py). The input
-drivers' charge counts with the logic.
+188.5 uW against the specification's 200 uW. The split below comes from `make power-split` at
+commit 7c96c46, whose circuits are those of commit 3ea7925: the power bench on the whole macro
+with 16 extracted columns, the extracted replica and the extracted generator, then a copy of its
+deck with each part of the top level on its own supply (scripts/power_split.py). The input
+drivers' charge counts with the logic. The second release's split is beside it.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Budget, uW
-     - Extracted, uW
+     - Second release, uW
+     - Self-timed, uW
    * - 16 columns (bitlines, sense nodes, tail inverters, buffers, output latches, write-driver
-       keepers)
-     - 90
+       keepers) and, self-timed, the replica column
+     - 106.1
      - 106.1
    * - sense enable decode and its three lines, REN and SAE buffers included
-     - 40
      - 19.6
-   * - decoder, wordlines, dummy row and precharge line
-     - 28
+     - 19.8
+   * - decoder, wordlines, dummy row, precharge line and, self-timed, the switched driver supply
      - 28.4
+     - 29.0
    * - well-bias generator
-     - 14
      - 15.6
-   * - control logic and clock
-     - 11
+     - 15.5
+   * - timing: matched decode delay, sense select, read end, time-out
+     -
+     - 6.5
+   * - control logic, clock gates and clock
      - 13.5
+     - 11.5
    * - total
-     - 183
      - 183.2
+     - 188.5
 
-The columns take 16 uW more than budgeted and the decode 20 uW less. The column figure holds
-the bitlines' 26 fF of drawn wire each, which swing fully at 1.8 V, and latch pairs kept at
-4.0/0.25 and 2.0/0.25 for the offset budget (doc/failures.rst).
+The shorter wordline pays for the replica inside the columns' share, but not for the timing
+block, because the bitline falls most of the way in every read either way. The clock gates take
+2 uW off the logic, since the input registers are no longer clocked from the pin in every cycle
+and the write data only in writes (doc/failures.rst).
 
 Results
 -------
 
-Every row of the specification (signoff/dorwell_sram.limits.toml and signoff/column.limits.toml)
+Every row of the specification (signoff/dorwell_sram.limits.toml, signoff/column.limits.toml and
+signoff/replica.limits.toml)
 and the project's own rows (signoff/dorwell_sram.toml) are listed below with their limit, the
 worst figure of the run, the corner where it fell, its source and the bench that measured it. A
-source of "extracted" means the drawn column's and the drawn generator's extractions, with the
-decoder, the sense-enable decode and the logic as schematics. signoff reports a row as met on
+source of "extracted" means the drawn column's, replica's and generator's extractions, with the
+decoder, the timing, the sense-enable decode and the logic as schematics. signoff reports a row as met on
 the schematic while its bench holds any block that is not drawn, and the rows of the wellbias
 and compensation benches, which hold only the generator, as met on layout. "schematic" means hand-written SPICE and the kit's cell netlists, and "model" the
 Python model. A row that the run did not reach says "not run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and

@@ -142,7 +142,9 @@ interleaved in one row, and the replica row sits in its own deep n-well. The gen
 to 10.4 uA over the wellbias runs.
 
 The stretch rows print their figures and gate nothing. The crossings of the specification's
-ranges are in doc/crossings.rst (`make crossings`, outside CI). `make macro-extracted` runs the
+ranges are in doc/crossings.rst (`make crossings`, outside CI). For this release only the replica
+and sense_split benches ran at them (commit 3ea7925); the self-timed access bench and the macro
+did not. `make macro-extracted` runs the
 whole macro with all 16 columns extracted at tt and ss. It was last run in the first release, at
 commit a31f04b (0 bit errors at both corners), and not again since, because CI's macro bench
 holds the same 16 extracted columns and the replica at every corner.
