@@ -18,7 +18,7 @@ xwell vpw vdd 0 pwell_load
 * TIMING
 * Every control goes through 1 kOhm with 200 ps edges into the cell that drives it in the macro.
 * Each 20 ns cycle turns precharge off at 0, raises the wordline 0.3 ns later and lowers it
-* at 2.3 ns for a write (the least WLEN width) and at 4.3 ns for a read, whose sense enable
+* at 2.3 ns for a write (a 2 ns wordline) and at 4.3 ns for a read, whose sense enable
 * rises at 2.8 ns. Precharge returns 0.5 ns after the wordline falls. Cycles: write 0 at
 * 10 ns, read at 30 ns, write 1 at 50 ns, read at 70 ns.
 vprecharge pch_drive 0 pwl(0 0 10n 0 10.2n {vdd} 12.8n {vdd} 13n 0 30n 0 30.2n {vdd} 34.8n {vdd} 35n 0
