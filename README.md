@@ -217,8 +217,10 @@ eight at a time, no other work on the machine).
 | logic_bench | once | under 1 s |
 
 The whole of `.ci/run` on that clean clone, with an empty HOME and under /usr/bin/time, took
-26 min 19 s on 8 cores and 11,829 CPU-seconds (197 minutes, user and system), within the 200
-CPU-minutes that keep the check inside CI's 120 minutes on a 2-core machine. The first run of the
+26 min 19 s on 8 cores and 11,829 CPU-seconds (197 minutes, user and system), and at commit
+a58dcda, after the documents, 24 min 42 s and 11,185 CPU-seconds (186 minutes) with every
+figure equal, within the 200 CPU-minutes that keep the check inside CI's 120 minutes on a 2-core
+machine. The first run of the
 self-timed cycle, at commit d275d86, took 31 min 37 s and 14,383 CPU-seconds (240 minutes), with
 the macro bench alone at 91 minutes. doc/failures.rst says how the costliest benches were
 shortened, each keeping every figure. The second release's check took 181 CPU-minutes at
