@@ -138,30 +138,29 @@ proc bitcell_dummy {} {
 
 # COLUMN ARRAY
 
-# Eighteen rows at a 5.9 um pitch inside one deep n-well, from the bottom:
-# edge dummy, WL0 .. WL15, edge dummy. The n-well ring is 1.6 um wide with its
-# outer edge 3.0 um inside the block at top and bottom, clear for the periphery.
-proc column_array {} {
-    if {[cellname list exists bitcell_dummy] eq 0} {
-        bitcell_dummy
+# Eighteen rows at a 5.9 um pitch inside one deep n-well, from the bottom. rows lists each
+# row's cell, instance name and wordline pin ("" for none). The n-well ring is 1.6 um wide with
+# its outer edge 3.0 um inside the block at top and bottom, clear for the periphery.
+proc bitcell_array {name rows} {
+    foreach {cell instance wordline} $rows {
+        if {[cellname list exists $cell] eq 0} {
+            $cell
+        }
     }
-    load column_array -silent
+    load $name -silent
     set pitch 5.9
     set first 4.6
     set top [expr {$first + 18 * $pitch}]
     set height [expr {$top + 4.6}]
 
     # Rows
-    for {set row 0} {$row < 18} {incr row} {
+    set row 0
+    foreach {cell instance wordline} $rows {
         set y [format %.3f [expr {$first + $row * $pitch}]]
         box 0 0 0 0
-        if {$row == 0 || $row == 17} {
-            getcell bitcell_dummy child 0 0 parent 0 ${y}um
-        } else {
-            getcell bitcell child 0 0 parent 0 ${y}um
-        }
-        identify [lindex {dummy_bottom cell0 cell1 cell2 cell3 cell4 cell5 cell6 cell7 cell8 \
-            cell9 cell10 cell11 cell12 cell13 cell14 cell15 dummy_top} $row]
+        getcell $cell child 0 0 parent 0 ${y}um
+        identify $instance
+        incr row
     }
 
     # Deep n-well and ring
@@ -210,13 +209,25 @@ proc column_array {} {
     bitcell_pin BLB metal2 6.8 0 7.2 $height
     bitcell_pin VDD metal1 0 3.55 10 4.1
     bitcell_pin VDD metal1 0 [expr {$tap_top - 0.55}] 10 $tap_top
-    for {set row 0} {$row < 18} {incr row} {
+    set row 0
+    foreach {cell instance wordline} $rows {
         set y [expr {$first + $row * $pitch}]
         bitcell_pin VSS metal1 0 $y 10 [expr {$y + 0.5}]
         bitcell_pin VPW metal1 0 [expr {$y + 2.95}] 10 [expr {$y + 3.45}]
         bitcell_pin VDD metal1 0 [expr {$y + 5.1}] 10 [expr {$y + 5.6}]
-        if {$row > 0 && $row < 17} {
-            bitcell_pin WL[expr {$row - 1}] metal1 0 [expr {$y + 1.0}] 10 [expr {$y + 1.5}]
+        if {$wordline ne ""} {
+            bitcell_pin $wordline metal1 0 [expr {$y + 1.0}] 10 [expr {$y + 1.5}]
         }
+        incr row
     }
+}
+
+# The data column's array: edge dummies and 16 bitcells on WL0 to WL15
+proc column_array {} {
+    set rows [list bitcell_dummy dummy_bottom ""]
+    for {set row 0} {$row < 16} {incr row} {
+        lappend rows bitcell cell$row WL$row
+    }
+    lappend rows bitcell_dummy dummy_top ""
+    bitcell_array column_array $rows
 }

@@ -114,85 +114,16 @@ proc replica_cell_off {} {
 # The data column's array, rows, well, ring and rails alike, with on cells in the first
 # rows above the bottom dummy and off cells above them.
 proc replica_array {on} {
-    foreach cell {bitcell_dummy replica_cell_on replica_cell_off} {
-        if {[cellname list exists $cell] eq 0} {
-            $cell
-        }
-    }
-    load replica_array -silent
-    set pitch 5.9
-    set first 4.6
-    set top [expr {$first + 18 * $pitch}]
-    set height [expr {$top + 4.6}]
-
-    # Rows
-    for {set row 0} {$row < 18} {incr row} {
-        set y [format %.3f [expr {$first + $row * $pitch}]]
-        set index [expr {$row - 1}]
-        if {$row == 0 || $row == 17} {
-            set cell bitcell_dummy
-            set name [expr {$row == 0 ? "dummy_bottom" : "dummy_top"}]
+    set rows [list bitcell_dummy dummy_bottom ""]
+    for {set row 0} {$row < 16} {incr row} {
+        if {$row < $on} {
+            lappend rows replica_cell_on cell$row RWL
         } else {
-            set cell [expr {$index < $on ? "replica_cell_on" : "replica_cell_off"}]
-            set name cell$index
-        }
-        box 0 0 0 0
-        getcell $cell child 0 0 parent 0 ${y}um
-        identify $name
-    }
-
-    # Deep n-well and ring
-    set outer_top [expr {$top + 1.6}]
-    bitcell_rect dnwell 0.4 3.4 9.6 [expr {$outer_top - 0.4}]
-    bitcell_rect nwell 0 3.0 10 4.6
-    bitcell_rect nwell 0 $top 10 $outer_top
-    bitcell_pair nwell 0 3.0 1.45 $outer_top
-
-    # Ring taps
-    set tap_top [expr {$outer_top - 0.55}]
-    bitcell_rect nsubdiff 0.35 3.55 9.65 4.1
-    bitcell_rect nsubdiff 0.35 [expr {$tap_top - 0.55}] 9.65 $tap_top
-    bitcell_pair nsubdiff 0.35 3.55 1.1 $tap_top
-    bitcell_rect locali 0.45 3.65 9.55 4.0
-    bitcell_rect locali 0.45 [expr {$tap_top - 0.45}] 9.55 [expr {$tap_top - 0.1}]
-    bitcell_pair locali 0.45 3.65 1.0 [expr {$tap_top - 0.1}]
-
-    # Rails
-    bitcell_rect metal1 0 3.55 10 4.1
-    bitcell_rect metal1 0 [expr {$tap_top - 0.55}] 10 $tap_top
-    for {set row 0} {$row < 18} {incr row} {
-        set y [expr {$first + $row * $pitch}]
-        foreach {bottom upper} {0 0.5 1.0 1.5 2.95 3.45 5.1 5.6} {
-            bitcell_rect metal1 0 [expr {$y + $bottom}] 10 [expr {$y + $upper}]
+            lappend rows replica_cell_off cell$row ""
         }
     }
-    bitcell_pair metal2 2.8 0 3.2 $height
-
-    # Ring contacts
-    bitcell_rect nsubdiffcont 0.5 3.7 9.5 3.95
-    bitcell_rect nsubdiffcont 0.5 [expr {$tap_top - 0.4}] 9.5 [expr {$tap_top - 0.15}]
-    bitcell_pair nsubdiffcont 0.55 3.7 0.9 [expr {$tap_top - 0.15}]
-    bitcell_rect viali 0.5 3.74 9.5 3.91
-    bitcell_rect viali 0.5 [expr {$tap_top - 0.36}] 9.5 [expr {$tap_top - 0.19}]
-    for {set row 0} {$row < 18} {incr row} {
-        set y [expr {$first + $row * $pitch}]
-        bitcell_pair viali 0.55 [expr {$y + 5.265}] 0.9 [expr {$y + 5.435}]
-    }
-
-    # Ports
-    bitcell_pin BL metal2 2.8 0 3.2 $height
-    bitcell_pin BLB metal2 6.8 0 7.2 $height
-    bitcell_pin VDD metal1 0 3.55 10 4.1
-    bitcell_pin VDD metal1 0 [expr {$tap_top - 0.55}] 10 $tap_top
-    for {set row 0} {$row < 18} {incr row} {
-        set y [expr {$first + $row * $pitch}]
-        bitcell_pin VSS metal1 0 $y 10 [expr {$y + 0.5}]
-        bitcell_pin VPW metal1 0 [expr {$y + 2.95}] 10 [expr {$y + 3.45}]
-        bitcell_pin VDD metal1 0 [expr {$y + 5.1}] 10 [expr {$y + 5.6}]
-        if {$row > 0 && $row <= $on} {
-            bitcell_pin RWL metal1 0 [expr {$y + 1.0}] 10 [expr {$y + 1.5}]
-        }
-    }
+    lappend rows bitcell_dummy dummy_top ""
+    bitcell_array replica_array $rows
 }
 
 # PERIPHERY
