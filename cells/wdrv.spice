@@ -8,11 +8,12 @@ XMND d_n D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42
 
 * PULL-DOWN STACKS
 * D = 1 pulls BLB low, D = 0 pulls BL low. 2 um stacks take 60 fF below 10% of VDD in 1 ns and
-* overpower the pass gate and pull-up of the cell being written.
-XMNBL BL d_n sbl VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMWBL sbl WEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMNBR BLB D sbr VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-XMWBR sbr WEN VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* overpower the pass gate and pull-up of the cell being written. WEN sits on the bitline, so
+* a read discharges one off drain and not the data device's channel and stack node.
+XMWBL BL WEN sbl VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNBL sbl d_n VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMWBR BLB WEN sbr VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+XMNBR sbr D VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * HIGH-SIDE KEEPERS
 * Cross-coupled and long, so they hold the undriven bitline against leakage without

@@ -42,21 +42,25 @@ proc wdrv {} {
     wdrv_rect mcon 1.2 0.615 8.8 0.785
 
     # PULL-DOWN STACKS
-    # The BL half is the mirror image of the BLB half about x = 5.0. Data gates contact at the
-    # bottom, towards the D and d_n lines, and WEN gates at the top, so the VSS sources drop
-    # straight to the tap and no li crosses a gate contact.
-    wdrv_fet nfet MNBL 2.0 0.15 bottom 2.415 2.025
-    wdrv_fet nfet MWBL 2.0 0.15 top 1.255 2.025
-    wdrv_fet nfet MNBR 2.0 0.15 bottom 6.855 2.025
-    wdrv_fet nfet MWBR 2.0 0.15 top 8.015 2.025
+    # The BL half is the mirror image of the BLB half about x = 5.0. The WEN devices sit on the
+    # bitlines, so a read sees one off drain and not the data device's channel and stack node.
+    # Data gates contact at the bottom, towards the D and d_n lines, and WEN gates at the top.
+    wdrv_fet nfet MWBL 2.0 0.15 top 2.415 2.025
+    wdrv_fet nfet MNBL 2.0 0.15 bottom 1.255 2.025
+    wdrv_fet nfet MWBR 2.0 0.15 top 6.855 2.025
+    wdrv_fet nfet MNBR 2.0 0.15 bottom 8.015 2.025
 
     # stack nodes
     wdrv_rect li 1.755 2.94 2.645 3.11
     wdrv_rect li 7.355 2.94 8.245 3.11
 
     # sources to VSS
-    wdrv_rect li 1.315 0.535 1.485 2.025
-    wdrv_rect li 8.515 0.535 8.685 2.025
+    # Each turns outwards at the foot of its source contacts and drops to the tap 0.17 um clear
+    # of the data gate's contact.
+    wdrv_rect li 1.0 2.005 1.485 2.37
+    wdrv_rect li 1.0 0.535 1.285 2.37
+    wdrv_rect li 8.515 2.005 9.0 2.37
+    wdrv_rect li 8.715 0.535 9.0 2.37
 
     # drains to the stripes
     wdrv_rect mcon 2.915 2.94 3.085 3.11
@@ -67,8 +71,8 @@ proc wdrv {} {
     wdrv_rect via1 6.87 2.895 7.13 3.155
 
     # enable gates
-    wdrv_rect mcon 1.535 4.215 1.705 4.385
-    wdrv_rect mcon 8.295 4.215 8.465 4.385
+    wdrv_rect mcon 2.695 4.215 2.865 4.385
+    wdrv_rect mcon 7.135 4.215 7.305 4.385
 
     # DATA INVERTER
     # The two gates join in poly along the axis, which leaves li free for d_n beside it.
@@ -89,10 +93,10 @@ proc wdrv {} {
 
     # DATA LINES
     # D runs out to the right edge, where the assembly picks it up.
-    wdrv_rect mcon 2.695 1.665 2.865 1.835
-    wdrv_rect metal1 2.6 1.6 4.43 1.9
+    wdrv_rect mcon 1.535 1.665 1.705 1.835
+    wdrv_rect metal1 1.47 1.6 4.43 1.9
     wdrv_rect mcon 4.915 1.665 5.085 1.835
-    wdrv_rect mcon 7.135 1.665 7.305 1.835
+    wdrv_rect mcon 8.295 1.665 8.465 1.835
     wdrv_rect metal1 4.88 1.6 10.0 1.9
 
     # KEEPERS

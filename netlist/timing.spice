@@ -57,7 +57,7 @@ Xtimeout_sharpen timeout_delay2 timeout_n VDD VSS timing_skewed_inv nl=0.25 pl=0
 Xtimeout_end timeout_n ACTIVE VSS VSS VDD VDD timeout_done sky130_fd_sc_hd__and2b_1
 
 * DONE
-Xdone read_done write_done timeout_done VSS VSS VDD VDD DONE sky130_fd_sc_hd__or3_2
+Xdone read_done write_done timeout_done VSS VSS VDD VDD DONE sky130_fd_sc_hd__or3_1
 .ends timing
 
 * Minimum-width inverter with a channel length of its own on each side, for delay at little

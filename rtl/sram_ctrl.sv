@@ -27,15 +27,16 @@ module sram_ctrl (
   // Every flop takes the edge only while no cycle runs, so an edge during a cycle can never
   // move the row under a raised wordline. The kit's integrated clock gate latches its enable
   // while CLK is low, so the gated clock cannot glitch, and it replaces 22 hold multiplexers
-  // whose selects would toggle every cycle. Its 4x output drives the 8 cycle and address flops.
-  sky130_fd_sc_hd__dlclkp_4 clock_gate (
+  // whose selects would toggle every cycle. Its 2x output drives the 7 cycle and address flops,
+  // and the flow's clock tree behind it.
+  sky130_fd_sc_hd__dlclkp_2 clock_gate (
       .CLK (clk),
       .GATE(~active),
       .GCLK(clk_load)
   );
 
-  // The write data is clocked only by an edge with WE high, which saves its 16 flops' clock
-  // charge in every read.
+  // The write data and wen are clocked only by an edge with WE high, which saves their 17 flops'
+  // clock charge in every read.
   sky130_fd_sc_hd__dlclkp_2 data_gate (
       .CLK (clk),
       .GATE(~active & we),
@@ -46,19 +47,23 @@ module sram_ctrl (
   // Set by an edge with CS high and cleared asynchronously by DONE, so the cycle ends on the
   // macro's own timing, whatever the clock's duty. ren and wen come from flops of their own:
   // gated from active and a WE register, one of them could glitch on at an edge that changes
-  // both.
+  // both. wen sits behind the data gate, which passes every edge with WE high, and DONE has
+  // cleared it before any other edge can start a cycle.
   assign clear_n = rst_n & ~done;
 
   always_ff @(posedge clk_load or negedge clear_n) begin
     if (!clear_n) begin
       active <= 1'b0;
       ren    <= 1'b0;
-      wen    <= 1'b0;
     end else begin
       active <= cs;
       ren    <= cs & ~we;
-      wen    <= cs & we;
     end
+  end
+
+  always_ff @(posedge clk_data or negedge clear_n) begin
+    if (!clear_n) wen <= 1'b0;
+    else          wen <= cs & we;
   end
 
   // INPUT REGISTERS
