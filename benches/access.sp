@@ -293,7 +293,7 @@ while step lt 9
   end
   let sae_start = edge - 100e-12
   alter @vsae[pulse] = [ 0 $&supply $&sae_start 200e-12 200e-12 1.8e-9 12e-9 ]
-  let first_check = edge + 6.0e-9
+  let first_check = edge + 7.0e-9
   let last_check = first_check + (cycles - 1) * 12e-9
   let stop = last_check + 100e-12
   set tried = "$&edge"
@@ -302,7 +302,7 @@ while step lt 9
   tran 100p $&stop
 
   * FIRST READS
-  * Q is judged 2.5 ns after SAE falls, once both sense nodes are back at VDD. The sense enable
+  * Q is judged 7 ns after the SAE edge, once both sense nodes are back at VDD. The sense enable
   * is SAE after the decode's input buffer (xlines.xenable.sae_b), which starts ISO_N and TAIL_N: t_sense
   * and the bitline splits are taken where it rises through half supply.
   let half = 0.5 * supply

@@ -78,15 +78,15 @@ save v(vdd) v(q) v(vpw) v(xcolumn.xsa.sn) v(xcolumn.xsa.snb)
 * with it. Either end of the bracket that does not resolve voids the search. Inside the
 * bracket a split within a millivolt of the offset can leave the latch metastable at the end,
 * so there the sign of the sense nodes decides the step.
-* Eight halvings of the 240 mV bracket leave 0.94 mV, against an offset sigma of about 6 mV.
-set lower = -0.12
-set upper = 0.12
+* Seven halvings of the 120 mV bracket leave 0.94 mV, against an offset sigma of about 6 mV.
+set lower = -0.06
+set upper = 0.06
 set valid = 1
 set q_at_lower = -1
 set q_at_upper = -1
 set bias = -1
 let step = 0
-while step < 10
+while step < 9
   if step eq 0
     let split = $lower
   end

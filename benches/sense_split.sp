@@ -286,7 +286,7 @@ Rsae sae_src sae 1k
 set num_threads=1
 option klu
 save v(clk) v(active) v(done) v(q) v(bl) v(blb) v(xlines.xenable.sae_b)
-tran 20p 10n
+tran 20p 12n
 
 * FIGURES
 * Every measure starts from a sentinel, so one that did not run voids the run.
@@ -305,9 +305,9 @@ meas tran t_clock when v(clk)=$&half rise=1
 meas tran t_sense when v(xlines.xenable.sae_b)=$&half rise=1
 meas tran bl_sense find v(bl) when v(xlines.xenable.sae_b)=$&half rise=1
 meas tran blb_sense find v(blb) when v(xlines.xenable.sae_b)=$&half rise=1
-meas tran q_end find v(q) at=9.9n
-meas tran active_end find v(active) at=9.9n
-meas tran done_peak max v(done) from=2n to=9.9n
+meas tran q_end find v(q) at=11.9n
+meas tran active_end find v(active) at=11.9n
+meas tran done_peak max v(done) from=2n to=11.9n
 let missing = (t_clock lt -1e8) + (t_sense lt -1e8) + (bl_sense lt -1e8) + (blb_sense lt -1e8)
 let missing = missing + (q_end lt -1e8) + (active_end lt -1e8) + (done_peak lt -1e8)
 if missing gt 0

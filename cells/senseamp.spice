@@ -43,13 +43,13 @@ XMNST q_set snb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=
 * OUTPUT LATCH
 * Q = NOR(q_reset, qb), qb = NOR(q_set, Q): set when snb falls, reset when sn falls, and held
 * while both sense nodes rest high. Q and qb both swing on every read that changes the data,
-* so the PMOS stacks are 1.5 um, which saved 2.4 uW against 2.0 um and lost no access time.
-XMPQA q_s q_reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.225 ps=3.58 pd=1.8
-XMPQB Q qb q_s VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.225 ad=0.435 ps=1.8 pd=3.58
+* so the PMOS stacks are 1.0 um, 2 uW of read power less than 1.5 um for 0.03 ns of access.
+XMPQA q_s q_reset VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.15 ps=2.58 pd=1.3
+XMPQB Q qb q_s VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.15 ad=0.29 ps=1.3 pd=2.58
 XMNQA Q q_reset VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 XMNQB Q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
-XMPBA qb_s q_set VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.225 ps=3.58 pd=1.8
-XMPBB qb Q qb_s VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.225 ad=0.435 ps=1.8 pd=3.58
+XMPBA qb_s q_set VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.15 ps=2.58 pd=1.3
+XMPBB qb Q qb_s VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.15 ad=0.29 ps=1.3 pd=2.58
 XMNBA qb q_set VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 XMNBB qb Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 as=0.19 ad=0.19 ps=1.88 pd=1.88
 .ends senseamp

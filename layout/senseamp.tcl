@@ -136,13 +136,13 @@ proc senseamp::strap {x nedge pedge} {
 proc senseamp::latch {} {
     rail VSS 0
     foreach {tag x} {QA 2.28 QB 3.33 BB 6.67 BA 7.72} {
-        column $tag $x 0.65 1.5 1.95 3.95
+        column $tag $x 0.65 1.0 1.95 3.95
     }
     foreach x {2.06 3.55 6.45 7.94} {
         strip $x 0.45 1.3
     }
-    strip 2.06 5.3 6.8
-    strip 7.94 5.3 6.8
+    strip 2.06 4.8 6.8
+    strip 7.94 4.8 6.8
 
     # q_reset and q_set inputs
     foreach {x side} {2.28 -1 7.72 1} {

@@ -7,12 +7,11 @@ Xbuf_ren REN VSS VSS VDD VDD ren_b sky130_fd_sc_hd__buf_2
 Xbuf_sae SAE VSS VSS VDD VDD sae_b sky130_fd_sc_hd__buf_4
 
 * ISOLATION
-* ISO_N = SAE or not REN, on 32 isolation gates and the line, about 75 fF. It is taken from SAE
-* ahead of the buffer, two stages in all against four to each tail, because the isolation is off
-* only at VDD - |Vtp| while a tail is on at Vtn. REN enters through the NOR's own inverter, so
-* ren_b sees 0.84 um of gate where an 8x NAND input had 13 um.
-Xiso_sel SAE ren_b VSS VSS VDD VDD iso_sel sky130_fd_sc_hd__nor2b_2
-Xiso iso_sel VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__inv_8
+* ISO_N = not (REN and not SAE), on 32 isolation gates and the line, about 75 fF. It is taken
+* from SAE ahead of the buffer, two stages in all against four to each tail, because the
+* isolation is off only at VDD - |Vtp| while a tail is on at Vtn.
+Xsae_n SAE VSS VSS VDD VDD sae_n sky130_fd_sc_hd__inv_2
+Xiso sae_n ren_b VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__nand2_8
 
 * KEEPERS
 * KEEP_N = REN or SAE, on 32 keeper gates and the line
