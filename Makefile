@@ -12,7 +12,7 @@ BENCHES := macro cell_mc access sa_offset sa_hold wellbias power standby
 CORNERS := tt ss ff sf fs
 CORNER ?= tt
 
-.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted power-split standby-split datasheet column_rw replica_rw macro $(BENCHES) clean
+.PHONY: all check kit ctrl layout levels test pending signoff crossings macro-extracted power-split standby-split hold datasheet column_rw replica_rw macro $(BENCHES) clean
 
 all: check
 
@@ -101,6 +101,17 @@ standby-split: ctrl layout
 	signoff sim $(CONFIG) standby --corner ff --at vdd=1.4 --at temp=70 -j 1 --out build/standby_split/run
 	$(PYTHON) scripts/power_split.py build/standby_split/run/spec/standby/ff_temp_70.0_vdd_1.4 --standby --out build/standby_split
 	git rev-parse --short HEAD > build/standby_split/commit
+
+# INPUT HOLD TIME, OUTSIDE CI
+# The control logic at every corner, both supply ends and both temperatures, its inputs moving
+# a set delay after the CLK edge (benches/hold.sp). A configuration beside the project's adds
+# the bench.
+hold: ctrl
+	mkdir -p build/hold
+	printf '%s\n' 'include = "signoff/dorwell_sram.toml"' 'name = "dorwell_sram_hold"' '' \
+	  '[[bench]]' 'name = "hold"' 'deck = "benches/hold.sp"' > build/hold/dorwell_sram.toml
+	signoff sim build/hold/dorwell_sram.toml hold --at vdd=1.4,1.95 --at temp=0,70 --out build/hold/run
+	git rev-parse --short HEAD > build/hold/commit
 
 # DATASHEET, OUTSIDE CI
 # Rows and curves come from the output of `make signoff` (or SIGNOFF_RUNS= another run's

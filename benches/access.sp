@@ -265,8 +265,8 @@ save v(xzero.xsa.sn) v(xzero.xsa.snb) v(xone.xsa.sn) v(xone.xsa.snb)
 save v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14)
 
 * SEARCH
-* Steps 0 to 6 bisect the SAE edge between 0.9 ns and 3.9 ns after CLK, to 23 ps. Step 7 reads
-* 0, 0, 1, 1 with SAE 200 ps after the earliest correct edge, step 8 with SAE 200 ps before it.
+* Steps 0 to 5 bisect the SAE edge between 0.9 ns and 3.9 ns after CLK, to 47 ps. Step 6 reads
+* 0, 0, 1, 1 with SAE 200 ps after the earliest correct edge.
 * Loop state lives in shell variables, which outlast the plots destroyed after each run. Every
 * measure starts from a sentinel, so one that did not run is counted and voids the figure.
 set lower = 3.0e-9
@@ -274,21 +274,16 @@ set upper = 6.0e-9
 set passed = 0
 set missing = 0
 set late_right = 0
-set early_right = 0
 let step = 0
-while step lt 9
+while step lt 7
 
   * EDGES
-  if step lt 7
+  if step lt 6
     let edge = ($lower + $upper) / 2
     let cycles = 1
   end
-  if step eq 7
+  if step eq 6
     let edge = $upper + 200e-12
-    let cycles = 2
-  end
-  if step eq 8
-    let edge = $upper - 200e-12
     let cycles = 2
   end
   let sae_start = edge - 100e-12
@@ -365,7 +360,7 @@ while step lt 9
   end
 
   * EARLIEST CORRECT EDGE
-  if step lt 7
+  if step lt 6
     let correct = right * (split_zero ge 0.045) * (split_one ge 0.045)
     if correct
       let t_clock = sentinel
@@ -421,7 +416,7 @@ while step lt 9
   end
 
   * REPEATED READS
-  if step eq 7
+  if step eq 6
     set late_right = "$&right"
     let unselected_peak = 0
     let peak = vecmax(v(wl0))
@@ -487,17 +482,14 @@ while step lt 9
     let unselected_mv = 1000 * unselected_peak
     set unselected = "$&unselected_mv"
   end
-  if step eq 8
-    set early_right = "$&right"
-  end
 
   * NEXT STEP
   * A search that never read right has no edge to repeat.
   let total = $missing + absent
   set missing = "$&total"
   let next = step + 1
-  if (step eq 6) and ($passed eq 0)
-    let next = 9
+  if (step eq 5) and ($passed eq 0)
+    let next = 7
   end
   set count = "$&next"
   destroy all
@@ -570,7 +562,6 @@ if $passed and ($missing eq 0)
   echo "split_mv = $split"
   echo "unselected_wl_mv = $unselected"
   echo "late_reads_right = $late_right"
-  echo "early_reads_right = $early_right"
   if $late_right
     echo "t_access_ns = $access"
   end

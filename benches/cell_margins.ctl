@@ -24,6 +24,10 @@ if complete
 end
 
 * WRITE TRIP
+* A model bench sample run sets read_only, since it takes the read margin alone.
+if $?read_only
+  echo "write trip not run"
+else
 tran 0.5n 500n 0 0.5n
 let held = vecmax((v(xcell.q) lt v(xcell.qb)) * (time gt 20n) * (time lt 60n))
 let trip_zero = -1
@@ -38,4 +42,5 @@ let written = (held eq 0) * (flip_zero gt 60n) * (flip_zero lt 270n) * (flip_one
 let write_margin = 1000 * (trip_zero * (trip_zero le trip_one) + trip_one * (trip_one lt trip_zero))
 if written * (trip_zero gt 0) * (trip_one gt 0)
   echo "write_margin_mv = $&write_margin"
+end
 end

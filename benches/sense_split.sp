@@ -11,6 +11,7 @@ sense_split: bitline split of the far column at the buffered sense enable, self-
 .include $ROOT/netlist/pwell_load.spice
 
 .csparam supply = {vdd}
+.csparam sampled = {MC_MM_SWITCH}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
@@ -286,7 +287,14 @@ Rsae sae_src sae 1k
 set num_threads=1
 option klu
 save v(clk) v(active) v(done) v(q) v(bl) v(blb) v(xlines.xenable.sae_b)
-tran 20p 12n
+
+* A mismatch sample judges the split alone, so it stops at 8 ns, 2 ns after the sense enable at fs.
+* A nominal run goes on until the cycle has ended at every corner.
+if sampled
+  tran 20p 8n
+else
+  tran 20p 12n
+end
 
 * FIGURES
 * Every measure starts from a sentinel, so one that did not run voids the run.
@@ -305,20 +313,24 @@ meas tran t_clock when v(clk)=$&half rise=1
 meas tran t_sense when v(xlines.xenable.sae_b)=$&half rise=1
 meas tran bl_sense find v(bl) when v(xlines.xenable.sae_b)=$&half rise=1
 meas tran blb_sense find v(blb) when v(xlines.xenable.sae_b)=$&half rise=1
-meas tran q_end find v(q) at=11.9n
-meas tran active_end find v(active) at=11.9n
-meas tran done_peak max v(done) from=2n to=11.9n
 let missing = (t_clock lt -1e8) + (t_sense lt -1e8) + (bl_sense lt -1e8) + (blb_sense lt -1e8)
-let missing = missing + (q_end lt -1e8) + (active_end lt -1e8) + (done_peak lt -1e8)
+if sampled eq 0
+  meas tran q_end find v(q) at=11.9n
+  meas tran active_end find v(active) at=11.9n
+  meas tran done_peak max v(done) from=2n to=11.9n
+  let missing = missing + (q_end lt -1e8) + (active_end lt -1e8) + (done_peak lt -1e8)
+end
 if missing gt 0
   echo "error: run void, $&missing measures did not run"
 else
   let split_mv = 1000 * (blb_sense - bl_sense)
   let t_split_ns = 1e9 * (t_sense - t_clock)
-  let read_errors = 1 - (q_end lt low) * (active_end lt low) * (done_peak gt high)
   echo "split_mv = $&split_mv"
   echo "t_split_ns = $&t_split_ns"
-  echo "read_errors = $&read_errors"
+  if sampled eq 0
+    let read_errors = 1 - (q_end lt low) * (active_end lt low) * (done_peak gt high)
+    echo "read_errors = $&read_errors"
+  end
 end
 .endc
 

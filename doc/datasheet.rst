@@ -108,8 +108,9 @@ inverters behind TRIP raises DONE, so the cycle still ends with every wordline d
 unchanged (the project row cycle_timeout).
 
 The table gives each event of one read at ss, 0 C, 1.4 V in both modes, from the access bench
-(extracted data columns and replica, schematic decoder, timing and logic). The SAE_EXT column is
-the search's earliest correct SAE edge, which defines read_access.
+(extracted data columns and replica, the decoder and the timing's own transistors from their
+schematics, and every sky130_fd_sc_hd cell extracted from the kit's layout). The SAE_EXT column
+is the search's earliest correct SAE edge, which defines read_access.
 
 .. include:: datasheet_timing.rst
 
@@ -127,6 +128,15 @@ the search's earliest correct SAE edge, which defines read_access.
      - 5 ns setup, held by the logic's flow constraints (logic_slack_slow and
        logic_slack_fast)
      - logic_flow
+   * - CLK rising to inputs changing (hold)
+     - 0.63 ns or more, since every flop sits behind the clock gate and captures after CLK
+       rises. The inputs must stay stable that long, so they must not be launched from flops
+       on the same edge without delay. 0.63 ns at ss, 1.4 V, 0 C, 0.22 to 0.25 ns at 1.95 V.
+       Each input moves with a 200 ps edge through 1 kOhm, and the delay runs from the start
+       of CLK's edge to the start of the input's. The clock buffers of the routed logic are
+       not in the run and delay the capture further.
+     - ``make hold`` (benches/hold.sp), control logic with the cells from the kit's layouts,
+       every corner, 1.4 and 1.95 V, 0 and 70 C, to 31 ps
    * - SAE, SAE_EXT reads only
      - must rise after the wordline is up and within the time-out, and be low at the next
        edge. The whole-macro bench raises it 3.0 ns after CLK.
@@ -309,10 +319,12 @@ signoff/replica.limits.toml)
 and the project's own rows (signoff/dorwell_sram.toml) are listed below with their limit, the
 worst figure of the run, the corner where it fell, its source and the bench that measured it. A
 source of "extracted" means the drawn column's, replica's and generator's extractions, with the
-decoder, the timing, the sense-enable decode and the logic as schematics. signoff reports a row as met on
-the schematic while its bench holds any block that is not drawn, and the rows of the wellbias
-and compensation benches, which hold only the generator, as met on layout. "schematic" means hand-written SPICE and the kit's cell netlists, and "model" the
-Python model. A row that the run did not reach says "not run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and
+decoder and the timing's own transistors as schematics. Every sky130_fd_sc_hd cell, in the logic,
+the timing, the sense-enable decode and the output loads, is the kit's own layout extracted by
+Magic with its junctions and wiring. signoff reports a row as met on the schematic while its
+bench holds any block that is not drawn, and the rows of the wellbias and compensation benches,
+which hold only the generator, as met on layout. "schematic" means hand-written SPICE, and
+"model" the Python model. A row that the run did not reach says "not run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and
 the worst sigma over all corners, so their corner names both.
 
 .. include:: datasheet_rows.rst

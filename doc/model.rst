@@ -29,7 +29,8 @@ Write trip                 cell_mc's bitline ramps                 bitline at th
 ========================== ======================================= ============================== ======================
 
 The butterfly and the write trip are those of cell_mc, since both benches include the one
-file benches/cell_margins.ctl. For the same seed the bench prints the same read margin as
+file benches/cell_margins.ctl. A sample run needs only the read margin, so it sets read_only and
+the fragment skips the write trip. For the same seed the bench prints the same read margin as
 cell_mc (fs, 70 C, samples 1 to 5, equal in every printed digit).
 
 Model

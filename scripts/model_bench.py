@@ -39,7 +39,7 @@ def sweep_points(start, stop, step):
     return int(round((stop - start) / step)) + 1
 
 
-def deck(header, netlist, vdd):
+def deck(header, netlist, vdd, read_only):
     reverse_low = vdd - REVERSE_LEVEL_STEP * int(round((vdd - 0.5) / REVERSE_LEVEL_STEP))
     return f"""* model bench: read butterfly and the six devices of one cell
 {header}
@@ -88,7 +88,7 @@ let vpw_start = 1000 * v(vpw)
 echo "vpw_mv = $&vpw_start"
 
 * BUTTERFLY AND WRITE TRIP
-* Sample runs do not read the write trip but run it, to keep cell_mc's text whole.
+{"set read_only" if read_only else ""}
 .include {ROOT}/benches/cell_margins.ctl
 
 * HALF-CELL TRANSFER CURVES
@@ -189,7 +189,7 @@ def main():
 
     try:
         drawn_in_run = header_switch(header)
-        text, reverse_low = deck(header, netlist, vdd)
+        text, reverse_low = deck(header, netlist, vdd, drawn_in_run)
         (folder / "model.sp").write_text(text)
         (folder / ".spiceinit").write_text(SPICEINIT)
         run = subprocess.run(["ngspice", "-b", "model.sp"], capture_output=True, text=True, cwd=folder)

@@ -84,11 +84,18 @@ def test_bench_stops_without_the_transistor_margin(run_folder, monkeypatch):
 
 
 def test_deck_measures_margins_as_cell_mc():
-    text, reverse_low = model_bench.deck("* header", "cells.spice", 1.4)
+    text, reverse_low = model_bench.deck("* header", "cells.spice", 1.4, False)
     assert text.count(f".include {ROOT}/benches/cell_margins.ctl") == 1
     assert ".include $ROOT/benches/cell_margins.ctl" in (ROOT / "benches" / "cell_mc.sp").read_text()
     assert "dc vdiagonal" not in text and "tran " not in text
+    assert "read_only" not in text and "read_only" not in (ROOT / "benches" / "cell_mc.sp").read_text()
     assert reverse_low == pytest.approx(0.6)
+
+
+def test_sample_deck_skips_the_write_trip():
+    text, _ = model_bench.deck("* header", "cells.spice", 1.4, True)
+    assert re.search(r"^set read_only$.*^\.include .*cell_margins\.ctl$", text, re.M | re.S)
+    assert re.search(r"^if \$\?read_only$\n(.*\n)*^tran ", FRAGMENT.read_text(), re.M)
 
 
 def test_fragment_sweeps_the_model_diagonal():

@@ -190,6 +190,8 @@ the threshold-share run, then regenerates the datasheet's rows, curves and timin
 latest `make signoff` (or from another run's build/signoff, given as SIGNOFF_RUNS=). `make power-split` runs the
 power bench at tt and splits its read power by part of the top level (scripts/power_split.py),
 and `make standby-split` does the same for the standby bench's current at ff, 1.4 V, 70 C.
+`make hold` runs the control logic alone at every corner, 1.4 and 1.95 V, 0 and 70 C, with its
+inputs changing a set delay after CLK (benches/hold.sp), for the datasheet's hold time.
 
 ## CPU time
 
