@@ -135,24 +135,24 @@ is the search's earliest correct SAE edge, which defines read_access.
        Each input moves with a 200 ps edge through 1 kOhm, and the delay runs from the start
        of CLK's edge to the start of the input's. The clock buffers of the routed logic are
        not in the run and delay the capture further.
-     - ``make hold`` (benches/hold.sp), control logic with the cells from the kit's layouts,
-       every corner, 1.4 and 1.95 V, 0 and 70 C, to 31 ps
+     - ``make hold`` at commit 69d7586 (benches/hold.sp), control logic with the cells from the
+       kit's layouts, every corner, 1.4 and 1.95 V, 0 and 70 C, to 31 ps
    * - SAE, SAE_EXT reads only
      - must rise after the wordline is up and within the time-out, and be low at the next
        edge. The whole-macro bench raises it 3.0 ns after CLK.
      - macro, access
    * - Time-out, CLK to the end of an SAE_EXT read without SAE
-     - 5.0 ns at ff, 1.95 V, 70 C to 16.5 ns at ss, 1.4 V, 0 C (t_timeout_ns in the CI run at
-       commit 3ea7925)
+     - 5.5 ns at ff, 1.95 V, 70 C to 18.5 ns at ss, 1.4 V, 0 C (t_timeout_ns in the CI run at
+       commit 69d7586)
      - macro
    * - BIAS_EN rising to the first access
      - 5 us, the specification's bound on start-up. The measured start-up is the row
        bias_startup below. The whole-macro bench accesses 1.0 us after BIAS_EN rises.
      - wellbias, macro
 
-BIAS_EN changes only while the macro is idle. The sense nodes take about 1.3 ns to reset after
-the sense enable falls at ss, 0 C (senseamp_reset in signoff/pending), which bounds the cycle
-time together with the precharge.
+BIAS_EN changes only while the macro is idle. In a self-timed read at ss, 1.4 V, 0 C the low
+sense node is back at 90 % of VDD 1.94 ns after the sense enable falls (senseamp_reset in
+signoff/pending), which bounds the cycle time together with the precharge.
 
 Replica column
 --------------
@@ -271,45 +271,39 @@ The tightest corner is ff at 1.95 V, where VDD - |Vtp| is three quarters of the 
 under a third of it.
 
 Read power at tt, 1.8 V and 20 MHz, reading all 16 bits with every output toggling, is
-188.5 uW against the specification's 200 uW. The split below comes from `make power-split` at
-commit 7c96c46, whose circuits are those of commit 3ea7925: the power bench on the whole macro
-with 16 extracted columns, the extracted replica and the extracted generator, then a copy of its
-deck with each part of the top level on its own supply (scripts/power_split.py). The input
-drivers' charge counts with the logic. The second release's split is beside it.
+196.1 uW against the specification's 200 uW. The split below comes from `make power-split` at
+commit 69d7586: the power bench on the whole macro with 16 extracted columns, the extracted
+replica and the extracted generator, every standard cell from the kit's layout, then a copy of
+its deck with each part of the top level on its own supply (scripts/power_split.py). The input
+drivers' charge counts with the logic.
 
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Second release, uW
-     - Self-timed, uW
+     - uW
    * - 16 columns (bitlines, sense nodes, tail inverters, buffers, output latches, write-driver
-       keepers) and, self-timed, the replica column
-     - 106.1
-     - 106.1
+       keepers) and the replica column
+     - 102.8
    * - sense enable decode and its three lines, REN and SAE buffers included
-     - 19.6
-     - 19.8
-   * - decoder, wordlines, dummy row, precharge line and, self-timed, the switched driver supply
-     - 28.4
-     - 29.0
+     - 21.7
+   * - decoder, wordlines, dummy row, precharge line and the switched driver supply
+     - 29.1
    * - well-bias generator
-     - 15.6
      - 15.5
    * - timing: matched decode delay, sense select, read end, time-out
-     -
-     - 6.5
+     - 7.5
    * - control logic, clock gates and clock
-     - 13.5
-     - 11.5
+     - 19.4
    * - total
-     - 183.2
-     - 188.5
+     - 196.1
 
-The shorter wordline pays for the replica inside the columns' share, but not for the timing
-block, because the bitline falls most of the way in every read either way. The clock gates take
-2 uW off the logic, since the input registers are no longer clocked from the pin in every cycle
-and the write data only in writes (doc/failures.rst).
+The bitlines, the sense nodes and the three enable lines swing fully in every read, so the
+columns and the sense-enable decode take two thirds of the total. In the logic, the 16 data flops
+and the write flop take only edges with WE high, through a clock gate of their own, and the
+cycle, address and mode flops every edge while no cycle runs.
+Reading words 0 and 15 in place of 5 and 10 adds about 0.7 uW (a copy of the power deck,
+doc/failures.rst).
 
 Results
 -------
@@ -322,8 +316,8 @@ source of "extracted" means the drawn column's, replica's and generator's extrac
 decoder and the timing's own transistors as schematics. Every sky130_fd_sc_hd cell, in the logic,
 the timing, the sense-enable decode and the output loads, is the kit's own layout extracted by
 Magic with its junctions and wiring. signoff reports a row as met on the schematic while its
-bench holds any block that is not drawn, and the rows of the wellbias and compensation benches,
-which hold only the generator, as met on layout. "schematic" means hand-written SPICE, and
+bench holds a block of the library as a schematic (the decoder or the bitcell), and as met
+otherwise, as for the sense-amplifier, sense_split, generator, column and replica rows. "schematic" means hand-written SPICE, and
 "model" the Python model. A row that the run did not reach says "not run". Read margin and write margin are held as mean minus 4 sigma, combining the worst mean and
 the worst sigma over all corners, so their corner names both.
 
@@ -377,16 +371,18 @@ Open items
 
 The findings still open stand in signoff/pending. In short:
 
-- Standby is 0.77 uA at ff, 1.4 V, 70 C, so the stretch row standby_current is met, but the
-  periphery outside the columns still draws about 0.32 uA against the 0.15 uA budgeted for it,
+- Standby is 0.72 uA at ff, 1.4 V, 70 C, so the stretch row standby_current is met, but the
+  periphery outside the columns still draws about 0.33 uA against the 0.15 uA budgeted for it,
   most of it the decoder's gates on the unswitched supply (standby_periphery).
 - Two drawn columns side by side put their deep n-wells too close for dnwell.3, so the array needs
   one deep n-well and one ring around all 16 columns (array_well_tiling). The row decoder and the
   core are not drawn yet, so their configurations on the locked limits do not exist
   (rowdec_configuration, core_configuration).
-- The row enable reaches the far wordline in 0.88 ns at ss, 1.4 V, 0 C, against 0.8 ns
-  budgeted, and the sense nodes take about 1.3 ns to reset after the sense enable falls
-  (wordline_delay, senseamp_reset). Both access rows keep their margin to 8 ns.
+- The row enable reaches the far wordline in 0.89 ns at ss, 1.4 V, 0 C, against 0.8 ns
+  budgeted, the self-timed read takes 6.57 ns there against the 6.0 ns designed, and the low
+  sense node takes 1.94 ns to return to 90 % of VDD after the sense enable falls
+  (wordline_delay, self_timed_budget, senseamp_reset). Both access rows keep their margin to
+  8 ns.
 
 The bit-failure rate is projected by the model from the kit's threshold mismatch alone. Its read
 failure points lie 16 to 20 sigma out, so the rate says only that mismatch does not fail the cell

@@ -389,22 +389,25 @@ def run_source(spec, bench):
     """model, the extracted blocks or the schematic, from what the bench's runs simulated.
 
     signoff heads each block in a run's cells.spice with "* NAME" and an extracted one with
-    "* NAME, extracted by Magic". Kit cells (sky130_*) are left out of the project's schematics.
+    "* NAME, extracted by Magic". Kit cells (sky130_*) are left out of the project's schematics,
+    and named once for the run when the kit's standard cells came from their own layouts.
     """
     if bench in SOURCES:
         return SOURCES[bench]
-    drawn, schematics = set(), set()
+    drawn, schematics, cell_layouts = set(), set(), False
     for cells in (Path(spec) / bench).glob("*/cells.spice"):
         for name, extracted in re.findall(r"^\* (\w+)(, extracted by)?", cells.read_text(errors="replace"), re.M):
             if extracted and name in DRAWN:
                 drawn.add(DRAWN[name])
+            elif extracted and name.startswith("sky130_fd_sc_hd__"):
+                cell_layouts = True
             elif not extracted and not name.startswith("sky130_") and name != "The":
                 schematics.add(name)
-    if not drawn:
-        return "schematic"
-    source = "extracted " + " and ".join(sorted(drawn))
-    if schematics:
+    source = "extracted " + " and ".join(sorted(drawn)) if drawn else "schematic"
+    if drawn and schematics:
         source += ", schematic " + " and ".join(sorted(schematics))
+    if cell_layouts:
+        source += ", standard cells from the kit's layouts"
     return source
 
 
@@ -582,7 +585,7 @@ def curve_well_bias(spec, doc, origin):
     return figure_rst("well_bias.png", [
         "Settled well bias (fbb_settled_mv) of the wellbias bench at each corner's own resistors,",
         "at 1.4 and 1.95 V, 0 and 70 C, and of the compensation bench at 1.4 V, 27 C with nominal",
-        f"resistors (crosses). Schematic generator on the array's p-well load. From {origin}.",
+        f"resistors (crosses). Extracted generator on the array's p-well load. From {origin}.",
     ])
 
 

@@ -330,6 +330,9 @@ def test_run_source_names_drawn_blocks(tmp_path):
     assert datasheet.run_source(tmp_path, "cell_mc") == "extracted generator, schematic bitcell"
     assert datasheet.run_source(tmp_path, "sa_hold") == "schematic"
     assert datasheet.run_source(tmp_path, "model") == "model"
+    write_run(tmp_path / "power" / "tt", "p_read_uw", 196.1,
+              "* column, extracted by Magic\n* rowdec\n* sky130_fd_sc_hd__inv_1, extracted by Magic\n")
+    assert datasheet.run_source(tmp_path, "power") == "extracted column, schematic rowdec, standard cells from the kit's layouts"
 
 
 TIMING_LOG = """t_st_row_en_ns = 2.19

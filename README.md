@@ -32,10 +32,14 @@ last data column fires the sense amplifiers and ends the cycle.
 The datasheet, doc/datasheet.rst, describes the macro, its ports and cycle, and holds every row
 with its curves. The figures below come from `signoff run` on signoff/dorwell_sram.toml,
 signoff/column.toml, signoff/replica.toml and signoff/wellbias.toml in the clean-clone CI run at
-commit 3ea7925, which ended SIGNOFF PASS for all four. "Extracted" means the drawn data
+commit 69d7586, which ended SIGNOFF PASS for all four. "Extracted" means the drawn data
 column, the drawn replica column and the drawn well-bias generator as Magic extracts them, with
-their wiring capacitance, and the decoder, timing, sense-enable decode and control logic from
-their schematics. The macro, power and standby benches hold all 16 data columns and the replica
+their wiring capacitance, and the decoder and the timing's own transistors from their
+schematics. Every sky130_fd_sc_hd cell, in the control logic, the timing, the sense-enable
+decode and the output loads, is the kit's own layout of that cell as Magic extracts it, with its
+junctions and internal wiring (the `[[cell]]` entries with `parasitics = "c"` in
+signoff/dorwell_sram.toml). The routing of the placed logic and the wires between the blocks are
+not in any bench. The macro, power and standby benches hold all 16 data columns and the replica
 extracted. access holds two extracted columns and the replica, sense_split one column and the
 replica, and access, sense_split, sa_offset, sa_hold and column_rw hang the other columns'
 gates on the shared lines as kit transistors with their extracted wiring.
@@ -46,66 +50,66 @@ access bench moves the SAE pin while the wordline timing stays the macro's own. 
 then reads once more with SAE_EXT at 0 for self_timed_access, CLK to Q with the replica firing
 the sense amplifiers.
 
-Rows signed off on layout alone are those whose benches hold only drawn blocks, kit devices and
-standard cells: column_function (column_rw), replica_function (replica_rw), the generator's
-well_fbb, bias_startup, bias_overshoot and fbb_max_mismatch (wellbias), fbb_compensation and
-fbb_compensation_high_r (compensation), and well_fbb in signoff/wellbias.toml. signoff prints
-every other analog row as met on the schematic, because its bench also holds the decoder, the
-timing, the sense-enable decode or the bitcell's own schematic. The logic rows come from the RTL
-and the routed logic.
+Rows signed off on layout alone are those whose benches hold no block of the library as a
+schematic, only drawn blocks, kit devices and standard cells from their layouts:
+column_function (column_rw), replica_function (replica_rw), sa_offset, sa_hold, sense_split,
+sense_split_mismatch and sense_split_read, the generator's well_fbb, bias_startup,
+bias_overshoot and fbb_max_mismatch (wellbias), fbb_compensation and fbb_compensation_high_r
+(compensation), and well_fbb in signoff/wellbias.toml. signoff prints every other analog row as
+met on the schematic, because its bench also holds the decoder or the bitcell's own schematic.
+The logic rows come from the RTL and the routed logic.
 
 | Row | Limit | Figure | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
 | function_tt | 0 bit errors | 0 | tt | extracted, 16 columns and replica | macro |
 | function | 0 bit errors | 0 at every corner | all | extracted, 16 columns and replica | macro |
-| read_access (SAE_EXT at 1) | 8 ns | 4.70 ns | ss, 1.4 V, 0 C | extracted, 2 columns and replica | access |
+| read_access (SAE_EXT at 1) | 8 ns | 5.70 ns | ss, 1.4 V, 0 C | extracted, 2 columns and replica | access |
 | read_snm_m4s (goal) | 40 mV | 196.3 mV | mean at sf 0 C, sigma at fs 70 C | schematic cell, extracted generator | cell_mc |
 | write_margin_m4s (goal) | 100 mV | 362.4 mV | mean at fs 0 C, sigma at ff 70 C | schematic cell, extracted generator | cell_mc |
-| sa_offset | 45 mV at 3 sigma | 19.8 mV | ss, 1.4 V | extracted, 1 column | sa_offset |
+| sa_offset | 45 mV at 3 sigma | 19.4 mV | sf, 1.4 V | extracted, 1 column | sa_offset |
 | well_fbb | 400 mV | 233.6 mV | fs, 1.95 V, 0 C | extracted generator, on layout | wellbias |
 | bias_startup | 5 us | 0.32 us | fs, 1.4 V, 70 C | extracted generator, on layout | wellbias |
 | bias_overshoot | 30 mV | 0.49 mV | fs, 1.95 V, 0 C | extracted generator, on layout | wellbias |
-| read_power | 200 uW | 188.5 uW | tt | extracted, 16 columns and replica | power |
-| model_agreement | 15 mV | -9.4 mV, mean of 30 samples (-9.4 to -0.1 over the corners) | sf, 1.4 V, 0 C | model on the schematic cell | model |
+| read_power | 200 uW | 196.1 uW | tt | extracted, 16 columns and replica | power |
+| model_agreement | 15 mV | -9.4 mV, mean of 30 samples (-9.4 to -0.07 over the corners) | sf, 1.4 V, 0 C | model on the schematic cell | model |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknowns | | RTL in Icarus | logic_bench |
-| logic_slack_slow | 0 ns | +0.02 ns | ss, -40 C, 1.40 V Liberty | routed | logic_flow |
-| logic_slack_fast | 0 ns | +0.38 ns | ff, -40 C, 1.95 V Liberty | routed | logic_flow |
+| logic_slack_slow | 0 ns | +0.026 ns | ss, -40 C, 1.40 V Liberty | routed | logic_flow |
+| logic_slack_fast | 0 ns | +0.39 ns | ff, -40 C, 1.95 V Liberty | routed | logic_flow |
 | logic_route | 0 | 0 | | routed | logic_flow |
 | column_function | 0 bit errors | 0 at every corner, 1.4 and 1.95 V | all | extracted column and generator, on layout | column_rw |
 | replica_function | 0 errors | 0 at every corner, 1.4 and 1.95 V | all | extracted replica and generator, on layout | replica_rw |
-| self_timed_access (SAE_EXT at 0) | 8 ns | 5.47 ns, designed for 6.0 | ss, 1.4 V, 0 C | extracted, 2 columns and replica | access |
-| sense_split | 45 mV | 873.8 mV | fs | extracted, 1 column and replica | sense_split |
-| sense_split_mismatch | 45 mV | 706.1 mV, mean minus 3 sigma of 20 samples | fs | extracted, 1 column and replica | sense_split |
-| latch_window | 0 ps | 239 ps, designed for a quarter of sae_b to Q (521 ps there) | ff | extracted, 16 columns and replica | macro |
-| write_window | 0 ps | 879.9 ps, designed for half the flip time (101 ps there) | ff | extracted, 16 columns and replica | macro |
+| self_timed_access (SAE_EXT at 0) | 8 ns | 6.57 ns, designed for 6.0 | ss, 1.4 V, 0 C | extracted, 2 columns and replica | access |
+| sense_split | 45 mV | 1026.3 mV | fs | extracted, 1 column and replica | sense_split |
+| sense_split_mismatch | 45 mV | 834.1 mV, mean minus 3 sigma of 20 samples | fs | extracted, 1 column and replica | sense_split |
+| latch_window | 0 ps | 348.9 ps, designed for a quarter of sae_b to Q (562 ps there) | ff | extracted, 16 columns and replica | macro |
+| write_window | 0 ps | 1059.6 ps, designed for half the flip time (101 ps there) | ff | extracted, 16 columns and replica | macro |
 | cycle_timeout | 0 errors | 0 at every corner | all | extracted, 16 columns and replica | macro |
-| standby_current (stretch) | 1 uA | 0.77 uA (met) | ff, 1.4 V, 70 C | extracted, 16 columns and replica | standby |
+| standby_current (stretch) | 1 uA | 0.72 uA (met) | ff, 1.4 V, 70 C | extracted, 16 columns and replica | standby |
 | bit_failure_rate (stretch) | 1e-6 | 6.5e-62 | sf, 1.4 V, 70 C | model on the schematic cell | model |
 
-The self-timed read at ss, 0 C, 1.4 V takes 5.47 ns from CLK to Q, against 7.81 ns for the
-bench-timed macro of the second release, and the earliest correct external sense enable gives
-4.70 ns. doc/datasheet.rst gives each event of one read in both modes. The split at the
-buffered sense enable is 873.8 mV or more at every corner, because the replica fires well after
-the far wordline has risen and the bitline falls 1 to 2 mV/ps. Read power is 188.5 uW against
-183.2 uW in the second release: the replica, the timing block and the clock gates cost more than
-the shorter wordline saves, since the bitline falls most of the way in every read either way
-(doc/failures.rst, `make power-split` in doc/datasheet.rst). Standby with the row drivers on their
-switched supply is 0.77 uA at ff, 1.4 V, 70 C, so the stretch row is met (`make
-standby-split` gives its parts in signoff/pending, standby_periphery).
+The self-timed read at ss, 0 C, 1.4 V takes 6.57 ns from CLK to Q, against the 6.0 ns that its
+budget was designed for (signoff/pending, self_timed_budget), and the earliest correct external
+sense enable gives 5.70 ns. doc/datasheet.rst gives each event of one read in both modes. The
+split at the buffered sense enable is 1026.3 mV or more at every corner, because the replica
+fires well after the far wordline has risen and the bitline falls 1 to 2 mV/ps. Read power is
+196.1 uW at tt, 1.8 V, most of it in the columns, whose bitlines, sense nodes and enable lines
+swing fully in every read (`make power-split` in doc/datasheet.rst, doc/failures.rst). Standby
+with the row drivers on their switched supply is 0.72 uA at ff, 1.4 V, 70 C, so the stretch row
+is met (`make standby-split` gives its parts in signoff/pending, standby_periphery).
 
 The sense enables are decoded once for the 16 columns (netlist/sense_enable.spice) and run as
 three lines, ISO_N, KEEP_N and TAIL_N, across the columns. Two project rows hold them: the
-isolation is off before the far column's tail turns on (enable_order: 61 ps at ff, up to 342 ps
+isolation is off before the far column's tail turns on (enable_order: 68 ps at ff, up to 376 ps
 at the other corners, against 0 ps or more) and every tail stays off in writes, deselected cycles
-and time-outs (tail_off: the tail gates peak at 2.2 mV). The macro bench also prints the supply
-current 40 ns after each clock edge, once every cycle has ended, which is at most 11.5 uA (ff),
+and time-outs (tail_off: the tail gates peak at 2.1 mV). The macro bench also prints the supply
+current 40 ns after each clock edge, once every cycle has ended, which is at most 11.3 uA (ff),
 mostly the generator.
 
 The project's other rows hold the generator's mismatch peak (fbb_max_mismatch, mean plus 3 sigma
 of 30 samples: 249.0 mV at fs, 1.95 V, 0 C), its compensation of process (fbb_compensation: slow
 NMOS get 31.25 mV more bias than fast NMOS at 1.4 V, 27 C, and fbb_compensation_high_r: 19.37 mV
 more at slow NMOS with high resistance than at tt), all three on the extracted generator, the
-peaks of the unselected wordlines (under 1.1 mV in the access bench and under 13.8 mV over the
+peaks of the unselected wordlines (under 1.1 mV in the access bench and under 14.5 mV over the
 whole-macro pattern, against 100 mV), the break before make between wordline and precharge
 (wl_pch_overlap: a gap of 236 ps (ff) or more), the output latch's hold while a bitline sits at 0
 V (sa_hold: 0 errors), the self-timed reads of the access and sense_split benches
@@ -143,7 +147,7 @@ to 10.4 uA over the wellbias runs.
 
 The stretch rows print their figures and gate nothing. The crossings of the specification's
 ranges are in doc/crossings.rst (`make crossings`, outside CI). For this release only the replica
-and sense_split benches ran at them (commit 3ea7925); the self-timed access bench and the macro
+and sense_split benches ran at them (commit 3ea7925, with the kit's plain cell netlists); the self-timed access bench and the macro
 did not. `make macro-extracted` runs the
 whole macro with all 16 columns extracted at tt and ss. It was last run in the first release, at
 commit a31f04b (0 bit errors at both corners), and not again since, because CI's macro bench
@@ -152,7 +156,7 @@ holds the same 16 extracted columns and the replica at every corner.
 ## Planted faults
 
 Each is a patch that signoff applies to a copy of the project, and each must turn a passing item
-into a failing one. All five were caught in the CI run at commit 3ea7925. The two in the
+into a failing one. All five were caught in the CI run at commit 69d7586. The two in the
 generator and the one in the replica patch the block's schematic and its layout script, and
 signoff rebuilds the layout with `make layout` before the check, so LVS matches the patched copy
 and the extraction carries the fault. The generator's two are caught in
@@ -195,35 +199,30 @@ inputs changing a set delay after CLK (benches/hold.sp), for the datasheet's hol
 
 ## CPU time
 
-CPU time of each bench in the clean-clone CI run at commit 3ea7925, summed over its runs from
+CPU time of each bench in the clean-clone CI run at commit 69d7586, summed over its runs from
 each run folder's first file to its log's last write (one ngspice process on one core a run,
 eight at a time, no other work on the machine).
 
 | Bench | Runs in the check | CPU time |
 |---|---|---|
-| macro | 5 (every corner, 44 self-timed cycles) | 65.2 min (13 min a corner) |
-| access | 10 (every corner, 0 and 70 C) | 29.8 min |
-| cell_mc | 400 (40 samples, every corner, 0 and 70 C) | 24.8 min |
-| sa_offset | 150 (30 samples at every corner) | 21.4 min |
-| model | 160 (30 samples at every corner, and 10 runs with no samples) | 19.7 min |
-| sense_split | 25 (every corner, and 20 mismatch samples at fs) | 9.9 min |
-| wellbias | 380 (20 points and 360 mismatch samples) | 8.1 min |
-| column_rw (signoff/column.toml) | 10 | 4.3 min |
+| macro | 5 (every corner, 44 self-timed cycles) | 62.9 min (12.6 min a corner) |
+| access | 10 (every corner, 0 and 70 C) | 26.4 min |
+| cell_mc | 400 (40 samples, every corner, 0 and 70 C) | 23.4 min |
+| sa_offset | 150 (30 samples at every corner) | 19.2 min |
+| model | 160 (30 samples at every corner, and 10 runs with no samples) | 16.6 min |
+| sense_split | 25 (every corner, and 20 mismatch samples at fs) | 8.3 min |
+| wellbias | 380 (20 points and 360 mismatch samples) | 6.8 min |
 | power | 1, tt only | 3.4 min |
-| sa_hold | 5 | 2.3 min |
-| logic_flow | once | 1.7 min |
-| standby | 1, ff only | 1.1 min |
+| column_rw (signoff/column.toml) | 10 | 3.3 min |
+| sa_hold | 5 | 1.9 min |
+| logic_flow | once | 1.4 min |
+| standby | 1, ff only | 0.8 min |
 | replica_rw (signoff/replica.toml) | 10 | 0.8 min |
 | wellbias (signoff/wellbias.toml) | 20 | 0.5 min |
 | compensation | 4 operating points, once | under 1 s |
 | logic_bench | once | under 1 s |
 
 The whole of `.ci/run` on that clean clone, with an empty HOME and under /usr/bin/time, took
-26 min 19 s on 8 cores and 11,829 CPU-seconds (197 minutes, user and system), and at commit
-a58dcda, after the documents, 24 min 42 s and 11,185 CPU-seconds (186 minutes) with every
-figure equal, within the 200 CPU-minutes that keep the check inside CI's 120 minutes on a 2-core
-machine. The first run of the
-self-timed cycle, at commit d275d86, took 31 min 37 s and 14,383 CPU-seconds (240 minutes), with
-the macro bench alone at 91 minutes. doc/failures.rst says how the costliest benches were
-shortened, each keeping every figure. The second release's check took 181 CPU-minutes at
-commit b49098f.
+23 min 57 s on 8 cores and 10,755 CPU-seconds (179 minutes, user and system), within the 200
+CPU-minutes that keep the check inside CI's 120 minutes on a 2-core machine. doc/failures.rst
+says how the costliest benches were shortened and what each cut moved.
