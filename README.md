@@ -109,7 +109,7 @@ The project's other rows hold the generator's mismatch peak (fbb_max_mismatch, m
 of 30 samples: 249.0 mV at fs, 1.95 V, 0 C), its compensation of process (fbb_compensation: slow
 NMOS get 31.25 mV more bias than fast NMOS at 1.4 V, 27 C, and fbb_compensation_high_r: 19.37 mV
 more at slow NMOS with high resistance than at tt), all three on the extracted generator, the
-peaks of the unselected wordlines (under 1.1 mV in the access bench and under 14.5 mV over the
+peaks of the unselected wordlines (under 1.1 mV in the access bench and at most 14.5 mV over the
 whole-macro pattern, against 100 mV), the break before make between wordline and precharge
 (wl_pch_overlap: a gap of 236 ps (ff) or more), the output latch's hold while a bitline sits at 0
 V (sa_hold: 0 errors), the self-timed reads of the access and sense_split benches
@@ -223,6 +223,8 @@ eight at a time, no other work on the machine).
 | logic_bench | once | under 1 s |
 
 The whole of `.ci/run` on that clean clone, with an empty HOME and under /usr/bin/time, took
-23 min 57 s on 8 cores and 10,755 CPU-seconds (179 minutes, user and system), within the 200
-CPU-minutes that keep the check inside CI's 120 minutes on a 2-core machine. doc/failures.rst
+23 min 57 s on 8 cores and 10,755 CPU-seconds (179 minutes, user and system), and at commit
+3b76b6b, after the documents, 24 min 27 s and 10,961 CPU-seconds (183 minutes) with every row's
+figure equal, within the 200 CPU-minutes that keep the check inside CI's 120 minutes on a 2-core
+machine. doc/failures.rst
 says how the costliest benches were shortened and what each cut moved.
