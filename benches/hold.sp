@@ -12,8 +12,8 @@ xctrl a0 a1 a2 a3 clk rst_n cs we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 
 + d_q14 d_q15 active wen ren trip_en sa_ext vdd 0 sram_ctrl
 
 * OUTPUT LOADS
-* One inv_1 on each output in place of the decoder, timing and write drivers. They set the
-* outputs' edges, not the moment at which a flop captures.
+* One inv_1 on each watched output and on the cycle flops, in place of the decoder, timing and
+* write drivers. They set the outputs' edges, not the moment at which a flop captures.
 xload_a0 a_q0 0 0 vdd vdd a_n0 sky130_fd_sc_hd__inv_1
 xload_a1 a_q1 0 0 vdd vdd a_n1 sky130_fd_sc_hd__inv_1
 xload_a2 a_q2 0 0 vdd vdd a_n2 sky130_fd_sc_hd__inv_1
@@ -75,15 +75,16 @@ let half = 0.5 * supply
 * CYCLES
 * Every figure of the search lives in the const plot, since each transient makes a plot of its
 * own. A read and a write, each from the old levels below, which every input leaves for the
-* opposite level. Flop outputs that hold the old edge: active, ren, wen, ext_q, a_q, d_q.
+* opposite level. Flop outputs that must hold the old levels: active, ren, wen and ext_q, with
+* a_q0 and a_q3 for the address flops and d_q0 and d_q15 for the data flops.
 compose old_cs values 1 1
 compose old_we values 0 1
 compose want_ren values 1 0
 compose want_wen values 0 1
 
 * SEARCH
-* The shortest delay after CLK at which an input change reaches no flop. 0 ns is too early
-* for every input, and 2 ns late enough at every corner; six halvings give 31 ps.
+* The shortest delay after CLK at which an input change reaches no watched flop, between 0 and
+* 2 ns, which must be late enough at every corner; six halvings give 31 ps.
 let early = 0
 let late = 2e-9
 let step = 0
